@@ -1,0 +1,54 @@
+PYTHON ?= .venv/bin/python
+SIGNOFF ?= signoff
+CONFIG := signoff/cordial.toml
+CELLS := cordial_fill_vddl_1 cordial_tap_vddl
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all ci cells lef lib views extract signoff test pending commit-views hot venv
+
+all: cells views extract signoff
+
+ci: test cells views extract signoff pending
+
+venv: .venv/bin/python
+
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+cells:
+	$(PYTHON) layout/build.py $(CELLS)
+
+lef: cells
+	$(PYTHON) layout/lef.py --out build/lef/cordial.lef $(GDS)
+
+# the row cells have no timing, so their Liberty is written without characterisation
+lib: lef
+	$(PYTHON) char/lib_writer.py --config $(CONFIG) --lef build/lef/cordial.lef --out build/lib
+
+views: lef lib
+	$(PYTHON) char/verilog.py --lib build/lib/cordial_tt_27C.lib --out build/verilog/cordial.v
+
+# after a change that moves a view: copy the built views over the committed ones
+commit-views: views
+	cp build/lef/cordial.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/cordial.v verilog/
+
+extract: cells
+	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_buf_1
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "signoff/pending ($$(grep -c . signoff/pending) rows):"
+	@cat signoff/pending
+
+hot:
+	@echo "make hot: ff_125C and tt_150C are not built yet (see signoff/pending)" >&2
+	@exit 1

@@ -1,0 +1,3 @@
+* cordial_tap_vddl: VDDL strap landing with substrate and well ties, no devices
+.SUBCKT cordial_tap_vddl VDD VDDL VSS
+.ENDS

@@ -1,0 +1,16 @@
+[library]
+bias = {VDDL = "vddl"}
+
+[[corner]]
+name = "tt_27C"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {vddl = 0.38}
+
+[[corner]]
+name = "ss_m40C"
+process = "ss"
+vdd = 1.08
+temp = -40
+params = {vddl = 0.46}

@@ -1,0 +1,69 @@
+# CORDIAL
+
+CORDIAL is a cell library for IHP SG13G2 that carries signals from a subthreshold or
+near-threshold supply (VDDL) into 1.2 V logic built from sg13g2_stdcell. Its central cell is the
+low-voltage current-mirror level converter (LCM LC) of "A 16 ns, 28 fJ Wide-Range Subthreshold
+Level Converter Using Low-Voltage Current Mirror", re-sized for sg13_lv_nmos and sg13_lv_pmos.
+The library also holds the row cells that a second supply needs. Every cell sits in ordinary
+sg13g2_stdcell rows and abuts kit cells on both sides and in flipped rows.
+
+The design is described in doc/spec.rst, and the state of each design-review finding in
+doc/design_review.rst.
+
+## Cells
+
+| cell | function | sites | state |
+|---|---|---|---|
+| cordial_fill_vddl_1 | filler that carries the VDDL track | 1 | built |
+| cordial_tap_vddl | VDDL strap landing with kit-style ties | 4 | built |
+
+The other cells of the library are not built yet. signoff/pending lists each of them, and every
+other item not yet met, with its reason.
+
+## Setting up
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, Magic, Netgen, KLayout, ngspice,
+OpenROAD, OpenSTA, Yosys and Icarus Verilog, and the sign-off command `signoff`. The Python
+packages are pinned in requirements.txt and installed into `.venv` by `make venv`.
+
+| command | does |
+|---|---|
+| `make all` | generates every cell, writes its views, extracts it and signs it off |
+| `make ci` | the tests: pytest, then every build step and a whole `signoff run`, then prints signoff/pending |
+
+.ci/run installs the system and Python packages and calls `make ci`.
+
+## Sign-off
+
+`signoff` is the project's sign-off command, and the project needs it. It judges every cell
+against signoff/cordial.toml and the locked signoff/cordial.limits.toml. Only a last line of
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on
+signoff/pending and is not signed off.
+
+## Layout generation
+
+Cells are drawn by the generators in layout/ through the row template in layout/template.py.
+PDKMaster, with the technology of c4m-pdk-ihpsg13g2, describes the layers and rules and draws
+the shapes on the process layers (Activ, pSD, NWell, Cont, Metal1, Metal2 and their pin layers).
+klayout.db stands in for PDKMaster in these places:
+
+| place | reason |
+|---|---|
+| cell boundary on prBoundary 189/4 | the technology of c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit's cells, LEF abstracts and sign-off read 189/4 |
+| port texts on Metal1 and Metal2 text layers (8/25, 10/25) | PDKMaster writes a pin label only on its own pin shapes and at a place it chooses; the kit labels each port once, on the text datatype, at a point on the port's metal |
+| NWell island checks (distance to VDD NWell, cell edges, row band) | they are region measurements, which PDKMaster does not offer |
+| GDS output | PDKMaster exports into a klayout.db layout, which writes the file |
+| template row rails, ties and wells instead of the c4m-flexcell canvas | the stock canvas for this kit draws a 5.31 um cell with its rails inside the boundary, which does not abut sg13g2_stdcell |
+
+## Folders
+
+| folder | holds |
+|---|---|
+| cells/ | CDL schematics, written from the architecture |
+| layout/ | row template, cell generators and the LEF writer |
+| char/ | Liberty and Verilog writers |
+| benches/ | ngspice decks |
+| lef/, lib/, verilog/ | committed views, each generated and marked so in its first line |
+| signoff/ | sign-off configuration, locked limits, pending list |
+| doc/ | specification and design review table |
+| tests/ | pytest; tests/cases for inputs the project writes, tests/fixtures for files taken from elsewhere, tests/faults for planted faults |
