@@ -50,7 +50,7 @@ klayout.db stands in for PDKMaster in these places:
 | place | reason |
 |---|---|
 | cell boundary on prBoundary 189/4 | the technology of c4m-pdk-ihpsg13g2 maps prBoundary to 189/0, while the kit's cells, LEF abstracts and sign-off read 189/4 |
-| port texts on Metal1 and Metal2 text layers (8/25, 10/25) | PDKMaster writes a pin label only on its own pin shapes and at a place it chooses; the kit labels each port once, on the text datatype, at a point on the port's metal |
+| port texts on the Metal1 and Metal2 text layers (8/25, 10/25) | PDKMaster's export writes a text only on pin shapes that belong to a net of a PDKMaster circuit, and the cells drawn so far have no circuit and no devices |
 | NWell island checks (distance to VDD NWell, cell edges, row band) | they are region measurements, which PDKMaster does not offer |
 | GDS output | PDKMaster exports into a klayout.db layout, which writes the file |
 | template row rails, ties and wells instead of the c4m-flexcell canvas | the stock canvas for this kit draws a 5.31 um cell with its rails inside the boundary, which does not abut sg13g2_stdcell |
