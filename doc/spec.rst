@@ -157,3 +157,35 @@ sizing study records them, both CI corners run at 0.40 V. This is a placeholder,
 figure. It was chosen because the design review found 0.40 V sufficient at ss and -40 C for one
 stand-in sizing, and it is no claim that the converter meets its 0.20 V aim. The row cells built
 so far draw no current from VDDL, so their checks do not depend on the value.
+
+Lowest VDDL
+-----------
+
+The lowest VDDL of a converter at a corner is the lowest value on a 10 mV grid at which its
+extracted netlist, driven at 1 MHz with 1 ns edges and loaded with 100 fF, brings Z within 2% of
+VSS and of VDD within 400 ns of every input edge. A value counts as reached only when the nominal
+netlist and every one of the seeded mismatch samples meet this, and the swing rows run over the
+same samples. The 0.20 V aim at tt_27C is judged the same way. A single nominal run would leave
+a share of the converters on each chip short of full swing at 1 MHz, because an ordinary
+threshold shift of 20 mV across MN1, MP1 and MP2 roughly halves the reference current. The bench
+that finds the value is not built yet.
+
+Characterised span
+------------------
+
+At each corner the converters are characterised from the recorded lowest VDDL to 0.20 V above
+it. The reference current grows about a hundredfold across that span, so one Liberty per corner
+cannot describe it. Each corner therefore gets a second Liberty at ``vddl`` + 0.20 V, signed off
+as a corner of its own. Setup is checked with the Liberty at ``vddl`` and hold and leakage with
+the one at ``vddl`` + 0.20 V. Neither Liberty has been characterised yet.
+
+VDDL presence flag
+------------------
+
+The block's ``vddl_present`` output is taken from Z of a cordial_spare_lc, whose A is strapped
+to VDDL on Metal2. When VDDL is removed, the strap holds A at 0 V and Z falls to 0. The tie cell
+cordial_tiehi_vddl is not used for the flag, because with VDDL gone its output can discharge
+only through its own PMOS, whose gate drive is the output itself. Gate leakage from the
+converter's cascodes can then hold A at tens of mV, which at -40 C is enough to pull BN low and
+read 1. The tie cell drives another converter input, and that pair is simulated with VDDL
+removed. Neither the block nor these cells are built yet.
