@@ -38,7 +38,9 @@ in ``signoff/pending``.
      - ``tests/test_kit_rows.py`` (overhang of every kit cell on both abutting sides); the
        island check in ``layout/template.py``, which raises when an island is closer than
        2.17 um to an edge or 1.80 um to VDD NWell; signoff drc and abutment with the five cells
-     - Template and kit test pass; island not drawn yet (converter not built).
+     - Template and kit test pass. signoff drc and abutment pass for cordial_fill_vddl_1 and
+       cordial_tap_vddl beside the five cells and the three default kit neighbours. No island is
+       drawn yet (converter not built).
    * - DR3
      - The antenna cell's Liberty had only pg pins while its LEF and Verilog have pin A, so
        synthesis and the liberty check stop. The tie cell's Y sits at VDDL, which is near
@@ -163,6 +165,6 @@ in ``signoff/pending``.
      - Not built yet (tie cell, spare and block not built). Listed in ``signoff/pending``.
 
 The kit test result in DR2 comes from ``pytest tests/test_kit_rows.py`` on the kit's GDS, which
-passed all 22 tests. It found the largest NWell overhang at 0.30 um (sg13g2_dlhq_1 and
-sg13g2_slgcp_1), and exactly the five cells of ``library.abuts`` above 0.24 um. No built cell
+passed all 23 tests. It found the largest NWell overhang at 0.30 um (sg13g2_dlhq_1 and
+sg13g2_slgcp_1), and exactly the five wide cells named in ``library.abuts`` above 0.24 um. No built cell
 has an island, so signoff has not yet placed an island next to these five cells.

@@ -99,11 +99,18 @@ Row cells
      - contents
    * - cordial_fill_vddl_1
      - 1
-     - rails, both ties, VDD NWell and pSD over the full width, the VDDL track
+     - rails, both ties, VDD NWell and pSD over the full width, the VDDL track; the tie's pSD
+       reaches x = -0.11 and W + 0.11
    * - cordial_tap_vddl
      - 4
      - as the filler, with a Metal2 landing on the VDDL track from x = 0.48 to 1.44 and y = 0.69
        to 1.45, which takes two rows of Via2 from the block's Metal3 strap
+
+A tie implant 0.62 um wide and 0.36 um high is short of the pSD minimum area of 0.25 um2 (rule
+pSD.k) in a cell placed on its own, so the filler's tie implant reaches 0.11 um past each edge
+instead of 0.07 um. In a row the extra reach lies over the neighbour's own tie implant and
+changes nothing. Growing the implant upwards instead came within 0.18 um of the n+ Activ of
+sg13g2_fill_1 in the abutment run (rule pSD.d).
 
 Neither cell has a device, so neither has logic or timing. Their Liberty cells give the area and
 the pg pins VDD, VDDL and VSS. The bench ``benches/rowcell.sp`` stands in for the logic and arcs

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+import kit_rows
 from rows import GDS, ROW_HEIGHT, SITE_WIDTH
 
 CLASSES = {
@@ -59,10 +60,9 @@ def read_top(path):
     path = Path(path)
     if not path.is_file():
         raise LefError(f"{path}: no such GDS file")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except Exception as error:
+        layout = kit_rows.read_gds(path)
+    except kit_rows.RowProfileError as error:
         raise LefError(f"{path}: cannot read GDS ({error})") from error
     name = path.name.removesuffix(".gds")
     cell = layout.cell(name)

@@ -62,6 +62,18 @@ def check_island(island, vdd_nwell, width):
             raise TemplateError("island overlaps VDD NWell")
 
 
+def check_edge_strips(vdd_nwell, width):
+    """Raise TemplateError unless VDD NWell keeps the kit's profile at both cell edges."""
+    ext = rows.NWELL_EDGE_EXTENSION
+    strip = rows.NWELL_EDGE_STRIP_END
+    y0, y1 = rows.VDD_NWELL_Y
+    for side, box in (("left", (-ext, y0, strip, y1)), ("right", (width - strip, y0, width + ext, y1))):
+        if not (kdb.Region(_box(*box)) - vdd_nwell).is_empty():
+            raise TemplateError(f"VDD NWell does not fill the {side} edge strip {box}")
+    if strip + ext < prims["NWell"].min_width:
+        raise TemplateError("edge strip narrower than the NWell minimum width")
+
+
 def check_pin(name, x0, y0, x1, y1):
     """Raise TemplateError unless a signal pin sits in the pin band over a track line."""
     if y0 < rows.PIN_BAND_Y[0] - 1e-9 or y1 > rows.PIN_BAND_Y[1] + 1e-9:
@@ -108,10 +120,12 @@ class RowCell:
         ext = rows.IMPLANT_EDGE_EXTENSION
         bottom, top = rows.SUBSTRATE_TIE_PSD_Y
 
-        # a 1-site cell alone is short of the pSD minimum area, so its tie implant grows upwards
-        least = prims["pSD"].min_area / (width + 2 * ext)
-        if top - bottom < least:
-            top = bottom + math.ceil(least / tech.grid - 1e-6) * tech.grid
+        # A 1-site cell alone is short of the pSD minimum area. Its tie implant reaches further
+        # past both edges, where every row neighbour has the same implant, because growing it
+        # upwards comes within 0.18 of a neighbour's n+ Activ (rule pSD.d).
+        least = prims["pSD"].min_area / (top - bottom)
+        if width + 2 * ext < least:
+            ext = math.ceil((least - width) / 2 / tech.grid - 1e-6) * tech.grid
         self.rect("pSD", -ext, bottom, width + ext, top)
         self._contacts(0, width, sum(rows.SUBSTRATE_TIE_Y) / 2)
 
@@ -189,6 +203,7 @@ class RowCell:
         vdd_nwell = kdb.Region()
         for box in self.vdd_nwell_boxes:
             vdd_nwell.insert(_box(*box))
+        check_edge_strips(vdd_nwell.merged(), self.width)
         check_island(island, vdd_nwell.merged(), self.width)
         return layout
 

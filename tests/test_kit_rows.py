@@ -155,3 +155,14 @@ def test_kit_gds_without_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit_rows.RowProfileError, match="PDK_ROOT"):
         kit_rows.kit_gds()
+
+
+def test_every_kit_tie_implant_spans_its_cell(kit):
+    # the filler's tie implant reaches 0.11 into each neighbour, which must already have pSD there
+    short = []
+    for name in kit_rows.bounded_cells(kit):
+        x0, _, x1, _ = kit_rows.row_profile(kit, name)["boundary"]
+        psd = kit_rows.row_profile(kit, name)["substrate_tie_psd"]
+        if psd is None or psd[0] > x0 or psd[1] < x1 or psd[2] > -0.18 or psd[3] < 0.18:
+            short.append((name, psd))
+    assert not short, short

@@ -65,6 +65,26 @@ def test_generated_island_is_checked():
         cell.to_klayout()
 
 
+# VDD NWell edge strips
+
+def test_edge_strips():
+    template.check_edge_strips(EDGE_STRIPS, WIDTH)
+    short_left = region((-0.24, 1.75, 0.375, 4.17), (WIDTH - 0.38, 1.75, WIDTH + 0.24, 4.17))
+    with pytest.raises(TemplateError, match="left edge strip"):
+        template.check_edge_strips(short_left, WIDTH)
+    short_right = region((-0.24, 1.75, 0.38, 4.17), (WIDTH - 0.38, 1.755, WIDTH + 0.24, 4.17))
+    with pytest.raises(TemplateError, match="right edge strip"):
+        template.check_edge_strips(short_right, WIDTH)
+
+
+def test_cell_without_vdd_nwell_fails():
+    cell = RowCell("no_well", 2)
+    cell.rails()
+    cell.substrate_tie()
+    with pytest.raises(TemplateError, match="edge strip"):
+        cell.to_klayout()
+
+
 # pins and width
 
 def test_pin_band():
@@ -117,11 +137,17 @@ def test_row_cell_profile(tmp_path, module, sites):
 
 
 def test_filler_tie_implant_meets_area():
-    # the 1-site tie implant is 0.62 wide, so it grows from 0.18 to 0.225 to reach 0.25 um2
-    cell = cordial_fill_vddl_1.build()
-    layout = cell.to_klayout()
+    # the 1-site tie implant keeps its height and reaches 0.11 past each edge to make 0.25 um2
+    layout = cordial_fill_vddl_1.build().to_klayout()
     psd = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(14, 0))).merged()
     tie = [polygon.bbox() for polygon in psd.each() if polygon.bbox().bottom < 0]
     assert len(tie) == 1
-    assert tie[0].top == 225
+    assert (tie[0].left, tie[0].bottom, tie[0].right, tie[0].top) == (-110, -180, 590, 180)
     assert tie[0].area() * 1e-6 >= 0.25
+
+
+def test_wide_cell_tie_implant_keeps_kit_edges():
+    layout = cordial_tap_vddl.build().to_klayout()
+    psd = kdb.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(14, 0))).merged()
+    tie = [polygon.bbox() for polygon in psd.each() if polygon.bbox().bottom < 0]
+    assert (tie[0].left, tie[0].right) == (-70, 1990)
