@@ -161,8 +161,9 @@ def test_every_kit_tie_implant_spans_its_cell(kit):
     # the filler's tie implant reaches 0.11 into each neighbour, which must already have pSD there
     short = []
     for name in kit_rows.bounded_cells(kit):
-        x0, _, x1, _ = kit_rows.row_profile(kit, name)["boundary"]
-        psd = kit_rows.row_profile(kit, name)["substrate_tie_psd"]
+        profile = kit_rows.row_profile(kit, name)
+        x0, _, x1, _ = profile["boundary"]
+        psd = profile["substrate_tie_psd"]
         if psd is None or psd[0] > x0 or psd[1] < x1 or psd[2] > -0.18 or psd[3] < 0.18:
             short.append((name, psd))
     assert not short, short
