@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "block"))
 
@@ -50,3 +52,28 @@ def test_unknown_port_fails(capsys):
     status, out = run("clean.v", capsys, PORTS + ["en"])
     assert status == 1
     assert "port en is not a port of cordial_counter" in out
+
+
+# a block that takes d[1] through two converters, so each converter's own input counts
+def test_second_converter_on_a_port_passes(capsys):
+    status, out = run("two_d1.v", capsys)
+    assert status == 0
+    assert "5 converters" in out
+
+
+MISSED = pytest.mark.xfail(strict=True, reason="listed miss: the check asks only that each VDDL net reach some converter")
+
+
+@MISSED
+@pytest.mark.parametrize("name", ["two_d1_a_low.v", "two_d1_a_high.v"])
+def test_converter_input_tied_to_a_constant_fails(name, capsys):
+    status, out = run(name, capsys)
+    assert status == 1
+    assert "lc_d1" in out
+
+
+@MISSED
+def test_converter_input_on_another_port_fails(capsys):
+    status, out = run("two_d1_a_from_d0.v", capsys)
+    assert status == 1
+    assert "lc_d1" in out
