@@ -6,11 +6,61 @@ GDS := $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
 
+STEPS := cells views extract block check-vddl gls signoff
+
+# set-up: what each goal needs from the machine, checked before any step runs (a goal that is
+# not named here needs nothing)
+NEEDS.extract := PDK_ROOT signoff
+NEEDS.lib := PDK_ROOT signoff ngspice
+NEEDS.views := $(NEEDS.lib)
+NEEDS.commit-views := $(NEEDS.lib)
+NEEDS.block := PDK_ROOT FLOW_HOME openroad yosys
+NEEDS.check-vddl := yosys
+NEEDS.gls := PDK_ROOT iverilog vvp
+NEEDS.signoff := PDK_ROOT signoff
+NEEDS.test := PDK_ROOT ngspice iverilog vvp yosys openroad
+NEEDS.all := $(sort $(foreach goal,$(STEPS),$(NEEDS.$(goal))))
+NEEDS.ci := $(sort $(NEEDS.all) $(NEEDS.test))
+
+ABOUT.PDK_ROOT := the folder that holds the IHP SG13G2 kit as ihp-sg13g2, with its libs.tech and libs.ref
+ABOUT.FLOW_HOME := the flow folder of OpenROAD-flow-scripts, with its Makefile and platforms/ihp-sg13g2
+ABOUT.signoff := the project's sign-off command (set SIGNOFF to use another path)
+ABOUT.ngspice := ngspice with OSDI, which loads the kit's PSP models
+ABOUT.openroad := OpenROAD, which the flow and the LEF tests run
+ABOUT.yosys := Yosys, which the flow and make check-vddl use to read the RTL
+ABOUT.iverilog := Icarus Verilog, which compiles the gate-level simulation
+ABOUT.vvp := vvp of Icarus Verilog, which runs the gate-level simulation
+
+TOOL.signoff = $(firstword $(SIGNOFF))
+TOOL.ngspice := ngspice
+TOOL.openroad := openroad
+TOOL.yosys := yosys
+TOOL.iverilog := iverilog
+TOOL.vvp := vvp
+
+FOUND.PDK_ROOT = $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech)
+FOUND.FLOW_HOME = $(and $(wildcard $(FLOW_HOME)/Makefile),$(wildcard $(FLOW_HOME)/platforms/ihp-sg13g2))
+
+comma := ,
+setup_fault = $(if $(filter PDK_ROOT FLOW_HOME,$(1)),$\
+	$(if $($(1)),$(if $(FOUND.$(1)),,$(1) is $($(1))$(comma) which is not $(ABOUT.$(1)).),$\
+	$(1) is not set. It must point at $(ABOUT.$(1)).),$\
+	$(if $(shell command -v $(TOOL.$(1))),,$(TOOL.$(1)) is not on PATH. It must be $(ABOUT.$(1)).))
+
+SETUP_GOALS := $(or $(MAKECMDGOALS),all)
+SETUP_NEEDS := $(sort $(foreach goal,$(SETUP_GOALS),$(NEEDS.$(goal))))
+SETUP_FAULTS := $(strip $(foreach need,$(SETUP_NEEDS),$(if $(call setup_fault,$(need)),$(need))))
+
+ifneq ($(SETUP_FAULTS),)
+$(foreach need,$(SETUP_FAULTS),$(info make $(SETUP_GOALS): $(call setup_fault,$(need))))
+$(error the machine is not set up for make $(SETUP_GOALS), see the README's Setting up)
+endif
+
 .PHONY: all ci cells lef lib views extract block check-vddl gls signoff test pending commit-views hot venv
 
-all: cells views extract block check-vddl gls signoff
+all: $(STEPS)
 
-ci: test cells views extract block check-vddl gls signoff pending
+ci: test $(STEPS) pending
 
 VENV := .venv/bin/python
 
@@ -51,7 +101,7 @@ extract: cells
 NUM_CORES ?= $(shell nproc)
 BLOCK_RUN := build/block
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/counter/base
-VDDL_PORTS := d[0] d[1] d[2] d[3] load en
+BLOCK_RTL := $(wildcard block/src/*.v)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 # the ORFS flow reads the committed LEF and Liberty and the GDS in build/gds, so it comes after
@@ -64,8 +114,9 @@ block: cells
 		|| (tail -40 flow.log; exit 1)
 	tail -22 $(BLOCK_RUN)/flow.log
 
+# the VDDL-domain ports are the RTL inputs marked (* cordial_supply = "VDDL" *)
 check-vddl:
-	python3 block/check_vddl_nets.py $(BLOCK_RESULTS)/6_final.v $(foreach port,$(VDDL_PORTS),'$(port)')
+	python3 block/check_vddl_nets.py $(BLOCK_RESULTS)/6_final.v --rtl $(BLOCK_RTL)
 
 # the kit's models draw a warning for each ifnone path, so iverilog's output goes to a log
 gls:

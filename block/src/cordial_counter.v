@@ -1,8 +1,11 @@
 module cordial_counter (
     input  wire       clk,
     input  wire       rst_n,
+    (* cordial_supply = "VDDL" *)
     input  wire [3:0] d,
+    (* cordial_supply = "VDDL" *)
     input  wire       load,
+    (* cordial_supply = "VDDL" *)
     input  wire       en,
     output reg  [7:0] q,
     output wire       vddl_present

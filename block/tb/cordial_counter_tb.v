@@ -19,6 +19,7 @@ module cordial_counter_tb;
     reg  [7:0] expected = 8'd0;
     integer    checks = 0;
     integer    mismatches = 0;
+    integer    bit_index;
 
     cordial_counter dut (
         .clk(clk),
@@ -67,6 +68,16 @@ module cordial_counter_tb;
         cycles(2);
         rst_n = 1'b1;
         cycles(1);
+
+        // walking one and walking zero, so that a converter on the wrong bit of d shows
+        for (bit_index = 0; bit_index < 4; bit_index = bit_index + 1) begin
+            d = 4'd1 << bit_index;
+            load = 1'b1;
+            cycles(1);
+            d = ~(4'd1 << bit_index);
+            cycles(1);
+        end
+        load = 1'b0;
 
         // load 11
         d = 4'd11;

@@ -1,0 +1,98 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MAKE = shutil.which("make")
+TOOLS = ["signoff", "ngspice", "openroad", "yosys", "iverilog", "vvp"]
+
+
+@pytest.fixture
+def scratch(tmp_path):
+    """A copy of the Makefile alone, so that nothing the goals run can reach the project."""
+    folder = tmp_path / "project"
+    folder.mkdir()
+    shutil.copy(ROOT / "Makefile", folder)
+    shutil.copy(ROOT / "requirements.txt", folder)
+    return folder
+
+
+def make(folder, goal, environment):
+    # -n, so that a guard that fails to stop make prints recipes instead of running them
+    return subprocess.run([MAKE, "-n", goal], cwd=folder, env=environment, capture_output=True, text=True)
+
+
+def setup_lines(result):
+    return [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("make ")]
+
+
+def stopped(result):
+    """The run stopped at the set-up check, before printing any step."""
+    lines = (result.stdout + result.stderr).splitlines()
+    return result.returncode != 0 and all(line.startswith("make ") or "not set up" in line for line in lines)
+
+
+def without(name):
+    return {key: value for key, value in os.environ.items() if key != name}
+
+
+@pytest.mark.parametrize("goal", ["block", "all", "ci"])
+def test_flow_home_unset_stops(scratch, goal):
+    result = make(scratch, goal, without("FLOW_HOME"))
+    assert stopped(result)
+    assert f"make {goal}: FLOW_HOME is not set. It must point at the flow folder of OpenROAD-flow-scripts" in setup_lines(result)[0]
+
+
+@pytest.mark.parametrize("goal", ["lib", "gls", "test", "signoff", "all", "ci"])
+def test_pdk_root_unset_stops(scratch, goal):
+    result = make(scratch, goal, without("PDK_ROOT"))
+    assert stopped(result)
+    assert any("PDK_ROOT is not set. It must point at the folder that holds the IHP SG13G2 kit" in line
+               for line in setup_lines(result))
+
+
+@pytest.mark.parametrize("name, goal", [("PDK_ROOT", "gls"), ("FLOW_HOME", "block")])
+def test_variable_on_an_empty_folder_stops(scratch, tmp_path, name, goal):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result = make(scratch, goal, os.environ | {name: str(empty)})
+    assert stopped(result)
+    assert f"{name} is {empty}, which is not" in setup_lines(result)[0]
+
+
+def test_both_variables_unset_are_both_named(scratch):
+    result = make(scratch, "ci", {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "FLOW_HOME")})
+    assert stopped(result)
+    assert len(setup_lines(result)) == 2
+
+
+@pytest.mark.parametrize("tool", TOOLS)
+def test_missing_tool_stops(scratch, tmp_path, tool):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for other in TOOLS:
+        if other != tool:
+            found = shutil.which(other)
+            assert found, f"{other} is not on PATH"
+            (tools / other).symlink_to(found)
+    result = make(scratch, "ci", os.environ | {"PATH": str(tools)})
+    assert stopped(result)
+    [line] = setup_lines(result)
+    assert line.startswith(f"make ci: {tool} is not on PATH. It must be ")
+
+
+# goals whose recipes -n prints in full on a set-up machine
+@pytest.mark.parametrize("goal", ["cells", "lef", "lib", "gls", "check-vddl", "signoff", "test", "pending"])
+def test_set_up_machine_passes(scratch, goal):
+    result = make(scratch, goal, dict(os.environ))
+    assert result.returncode == 0, result.stderr
+    assert not setup_lines(result)
+
+
+def test_goal_that_needs_nothing_ignores_the_machine(scratch):
+    result = make(scratch, "cells", {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "FLOW_HOME")}
+                  | {"PATH": "/nonexistent"})
+    assert result.returncode == 0, result.stderr

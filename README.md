@@ -24,11 +24,22 @@ other item not yet met, with its reason.
 
 ## Setting up
 
-The machine needs python3 with its venv module, GNU make and patch, the IHP SG13G2 kit under
-`PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout, ngspice, OpenROAD,
-OpenSTA, Yosys, Icarus Verilog and the sign-off command `signoff` on PATH. Each of the two commands below works on a fresh clone with
-nothing run before it. Either one builds `.venv` from requirements.txt first, and builds it
-again whenever requirements.txt is newer.
+The machine needs python3 with its venv module, GNU make and patch, Magic, Netgen, KLayout,
+OpenSTA, and the variables and tools below. Before it runs any step, each goal of the Makefile
+checks those of the table that it needs, and stops with a message that names each one missing.
+
+| variable or tool | must be |
+|---|---|
+| `PDK_ROOT` | the folder that holds the IHP SG13G2 kit as ihp-sg13g2, with its libs.tech and libs.ref |
+| `FLOW_HOME` | the flow folder of OpenROAD-flow-scripts, with its Makefile and platforms/ihp-sg13g2 |
+| `signoff` | the project's sign-off command, on PATH (or named by `SIGNOFF`) |
+| `ngspice` | ngspice with OSDI, which loads the kit's PSP models |
+| `openroad`, `yosys` | OpenROAD and Yosys, which the flow runs (Yosys also reads the block's RTL for `make check-vddl`) |
+| `iverilog`, `vvp` | Icarus Verilog, for the gate-level simulation of the block |
+
+Each of the two commands below works on a fresh clone with nothing run before it. Either one
+builds `.venv` from requirements.txt first, and builds it again whenever requirements.txt is
+newer.
 
 | command | does |
 |---|---|
