@@ -77,7 +77,10 @@ keeps 1.80 um from that strip, measured diagonally from its lower corner at y = 
 (sg13g2_dlhq_1 and sg13g2_slgcp_1, with sg13g2_o21ai_1 at 0.29 um and sg13g2_nor2b_1 and
 sg13g2_nor2b_2 at 0.27 um), and the 2.17 um covers them. These five cells are in the abutment set
 of the sign-off configuration, and ``tests/test_kit_rows.py`` measures the overhang of every kit
-cell on both abutting sides.
+cell on both abutting sides. In the sign-off run of this specification, signoff's abutment check
+placed the CORDIAL cells side by side with one another and with the eight kit cells of
+``library.abuts`` in every pair and flip, and found no violation on 164 side-by-side junctions in
+17 rows.
 
 No VDD well tie is drawn above a stretch of rail that has no NWell below it, because an n+ tie on
 the substrate there would be a diode to VDD.
@@ -223,8 +226,11 @@ cells of a 2 Mohm pull-up and a current source give I x R with either sign of th
 
 The Liberty gives the cell its area, the pg pins, pin Y with function "1" and related_power_pin
 VDDL, and the leakage of the cell with Y open (9.38 pW at tt_27C and 1.46 pW at ss_m40C, from
-``char/characterise_tie.py``). It is dont_use and dont_touch, because the floorplan places it by
-hand beside the converter input that it holds, and a 1 at VDDL must never tie a VDD input.
+``char/characterise_tie.py``). It is dont_use and dont_touch, because the floorplan script places
+it beside the converter input that it holds, and a 1 at VDDL must never tie a VDD input. In the
+sign-off run of this specification, signoff's drc, abutment, lvs, pex, lef and original checks
+pass on the cell, and its liberty and logic checks pass at both CI corners, with VDDL biased to the
+corner's ``vddl`` and Y's 1 taken from the [[cell]] entry.
 
 Level converter
 ---------------
@@ -271,10 +277,10 @@ and carries the well tie over the full width, 1.85 um above the island.
 The width is set by the island and its clearances. The left VDD NWell ends 0.31 um past the
 mirror strip at x = 2.94, and the island keeps 1.80 um from it measured corner to corner, which
 puts its left edge at 4.73. MP0's three fingers and the tie make the island 2.89 um wide. The
-right VDD NWell starts 1.79 um past the island, and the output stack follows. The NMOS strip and
-MN0 are shorter than the room they have, so they do not set the width. The floorplan allows up to
-23 sites, and ``tests/test_lcmlc_layout.py`` checks an MP1 length just inside and just past that
-limit.
+right VDD NWell starts 1.79 um past the island, which again leaves 1.80 um corner to corner, and
+the output stack follows. The NMOS strip and MN0 are shorter than the room they have, so they do
+not set the width. The floorplan allows up to 23 sites, and ``tests/test_lcmlc_layout.py`` checks
+an MP1 length just inside and just past that limit.
 
 Gates are joined in poly where the floorplan allows. MN2, MP0, MN0 and the cascodes share one A
 rail, which is contacted once, over a VDDL column of MP0, under the A pin. MN1's gates have their
@@ -514,10 +520,25 @@ most 5%). Run on the extracted cell with ``signoff sim signoff/cordial.toml stat
      - 1.59 pA
      - 0.021 pA
 
-The two methods agree within 1.4e-5 % at ss_m40C and exactly at tt_27C. The A-low current grows
-58 times over the span at tt_27C and 25 times at ss_m40C. With VDDL and A at 0 V
-(``benches/powerdown.sp``, 30 seeded mismatch samples), Z stays below 4.3 mV at tt_27C and 3.3 uV
-at ss_m40C, and the VDD current stays between 141 pA and 252 nA at tt_27C.
+The two methods agree within 1.4e-5 % at ss_m40C and exactly at tt_27C, as they do in the sign-off
+run of this specification. The A-low current grows 58 times over the span at tt_27C and 25 times
+at ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is not
+built yet. The agreement check was compared once with stand-in cells of known currents in
+``tests/test_static.py``, which also holds cases just either side of 5% and of the 0.1 pA floor.
+
+The operating point describes the cell only where ngspice converges on it. Every node of the
+cell has a DC path, and in the sign-off run of this specification the static runs log no failed
+gmin or source stepping at either corner. The bench does not yet reject a point that did not
+converge. With the cascode gates open (the planted fault cascode_gate_open) the gate nets have no
+DC path, gmin and source stepping fail, and ngspice prints its fallback point, whose currents do
+not balance against the DC sweep. That fault is therefore not judged yet.
+
+``benches/powerdown.sp`` holds VDDL and A at 0 V and takes Z and the VDD current from the operating
+point. signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the
+locked row powerdown_z_lcmlc_x1 is judged there, and the project's row
+powerdown_z_lcmlc_x1_ss_samples judges the same figure over 30 samples at ss_m40C. In the sign-off
+run of this specification Z stays below 4.3 mV at tt_27C and 3.3 uV at ss_m40C over the samples,
+and the VDD current stays between 141 pA and 252 nA at tt_27C.
 
 Comparison with sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,7 +646,9 @@ then. The A-low half period therefore draws 113 fC from VDD, where the operating
 
 The energy per transition was compared once with a hand calculation in ``tests/test_compare.py``.
 Stand-in cells of ideal switches, capacitors and supply currents that follow A run through the
-bench, and their energy matches (Cint + load) x VDD\ :sup:`2` / 2 within 0.1%, at both loads.
+bench, and their energy matches (Cint + load) x VDD\ :sup:`2` / 2 within 0.1%, at both loads. The
+test also shows that no halving, a second subtraction of the static share, and a whole period of
+static energy subtracted after halving each land more than 2% from the hand figure.
 
 Counter block
 -------------
@@ -665,11 +688,24 @@ landing of each cordial_tap_vddl.
 
 The flow runs with DONT_BUFFER_PORTS = 1, and ``block/dont_touch.tcl`` sets dont_touch on every
 CORDIAL instance and on the nets at their A and Y pins before the first repair step (design
-review DR1). ``make check-vddl`` reads the final netlist and fails unless every VDDL-domain net
-connects only its port, converter A pins and the tie cell. The planted case vddl_port_buffer puts
-a kit buffer on a VDDL net of a copy of that netlist, and the check must fail on it. ``make gls``
-simulates the routed netlist in Icarus Verilog with the kit's models and verilog/cordial.v,
-loads, counts and reads vddl_present, and fails on any mismatch.
+review DR1). The RTL marks each VDDL-domain input with the attribute ``(* cordial_supply =
+"VDDL" *)``, and the check below takes the port list from there and the width of each port from
+the netlist, so a wider bus needs no second edit.
+
+``make check-vddl`` reads the RTL with Yosys and the final netlist. It fails unless every
+VDDL-domain net connects only its port, converter A pins, cordial_antenna_lcin pins and the tie
+cell, and every such net reaches a converter. It also visits every converter of the netlist and
+fails when its A is missing, unconnected, tied to a constant, or on another net than the port or
+tie that the RTL gives the same instance, and when a converter of the RTL is missing from the
+netlist or is another cell there. A port served by two converters therefore cannot hide a third
+converter whose input is stuck or moved. The planted case vddl_port_buffer puts a kit buffer on a
+VDDL net of a copy of that netlist, and the check must fail on it.
+
+``make gls`` simulates the routed netlist in Icarus Verilog with the kit's models and
+verilog/cordial.v. The testbench loads a walking one and a walking zero through d, loads and
+counts through the wrap, resets during a count and reads vddl_present, and fails on any mismatch.
+The planted case vddl_port_swap moves the input of lc_d1 from d[1] to d[0] in a copy of the
+netlist, and the simulation must fail on it.
 
 In the run of this specification the block has 263 instances: 52 kit logic cells with 8
 flip-flops, 17 CORDIAL cells and 194 kit fill cells. The core is 96 um by 18.9 um, 62% used by
@@ -763,9 +799,12 @@ extract`` and the commands above. The nominal scan takes under a minute per corn
 and the 30 samples about 15 s on 8 cores.
 
 The project's rows swing_low_lcmlc_x1_samples and swing_high_lcmlc_x1_samples hold the swing over
-the 30 samples at each corner's ``vddl`` in every CI run, and vddl_aim_low_samples and
-vddl_aim_high_samples judge the 0.20 V aim at tt_27C over the same samples. The aim is met on the
-nominal netlist and missed over the samples by one step, which signoff/pending records.
+the 30 samples at the corner's ``vddl``. signoff draws the samples of a row that names no corners
+at tt_27C alone, so swing_low_lcmlc_x1_ss_samples and swing_high_lcmlc_x1_ss_samples hold the same
+swing over 30 samples at ss_m40C. vddl_aim_low_samples and vddl_aim_high_samples judge the 0.20 V
+aim at tt_27C over the same samples. In the sign-off run of this specification the swing rows are
+met over the samples at both corners, and the aim is met on the nominal netlist and missed over
+the samples by one step, as above, which signoff/pending records.
 
 The bench was compared once with a separately written deck that drives A with a piecewise-linear
 source and takes a ten times finer step, at tt_27C and 0.20 V on the schematic. The levels of Z
@@ -775,11 +814,15 @@ Characterised span
 ------------------
 
 At each corner the converters are characterised from the recorded lowest VDDL to 0.20 V above
-it. The reference current grows about a hundredfold across that span, so one Liberty per corner
-cannot describe it. Each corner therefore gets a second Liberty at ``vddl`` + 0.20 V, signed off
-as a corner of its own. Setup is checked with the Liberty at ``vddl`` and hold and leakage with
-the one at ``vddl`` + 0.20 V. The Liberty at ``vddl`` is characterised at both CI corners (next
-section); the one at ``vddl`` + 0.20 V is not built yet.
+it. The reference current grows many times across that span (see Static current and
+power-down), so one Liberty cannot describe it, and the spans of the two CI corners barely
+overlap. Every corner is therefore characterised at the same two VDDL points, the recorded VDDL
+of ss_m40C, where every corner converts, and 0.20 V above it, each signed off as a corner of its
+own, so that a multi-corner timing run reads every corner at the island's one voltage. Setup is
+checked at the lower point, and hold and leakage at the upper one. A corner whose own recorded
+VDDL is lower (tt_27C) keeps a Liberty at that value as an extra file. So far each CI corner has
+one Liberty, at its own ``vddl`` (next section), and the files at the common points are not built
+yet.
 
 Characterisation
 ----------------
