@@ -280,7 +280,7 @@ finding, and is not a figure of this design.
        alone.
      - major
      - stated on the datasheets with the static-power plot above the span, and a self-cutting
-       converter stays a goal beyond the brief
+       converter remains a goal of a later release
      - the later work on the views and datasheets
      - Open. The static figures stop at the top of the span (see Static current and power-down
        in the specification). The plot and the datasheets are listed in ``signoff/pending``.

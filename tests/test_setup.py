@@ -9,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 MAKE = shutil.which("make")
 TOOLS = ["signoff", "ngspice", "openroad", "yosys", "iverilog", "vvp"]
 
+# the scratch make runs as a top-level make, also when pytest itself runs under make ci
+MACHINE = {key: value for key, value in os.environ.items() if not key.startswith("MAKE") and key != "MFLAGS"}
+
 
 @pytest.fixture
 def scratch(tmp_path):
@@ -35,8 +38,8 @@ def stopped(result):
     return result.returncode != 0 and all(line.startswith("make ") or "not set up" in line for line in lines)
 
 
-def without(name):
-    return {key: value for key, value in os.environ.items() if key != name}
+def without(*names):
+    return {key: value for key, value in MACHINE.items() if key not in names}
 
 
 @pytest.mark.parametrize("goal", ["block", "all", "ci"])
@@ -58,13 +61,13 @@ def test_pdk_root_unset_stops(scratch, goal):
 def test_variable_on_an_empty_folder_stops(scratch, tmp_path, name, goal):
     empty = tmp_path / "empty"
     empty.mkdir()
-    result = make(scratch, goal, os.environ | {name: str(empty)})
+    result = make(scratch, goal, MACHINE | {name: str(empty)})
     assert stopped(result)
     assert f"{name} is {empty}, which is not" in setup_lines(result)[0]
 
 
 def test_both_variables_unset_are_both_named(scratch):
-    result = make(scratch, "ci", {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "FLOW_HOME")})
+    result = make(scratch, "ci", without("PDK_ROOT", "FLOW_HOME"))
     assert stopped(result)
     assert len(setup_lines(result)) == 2
 
@@ -78,7 +81,7 @@ def test_missing_tool_stops(scratch, tmp_path, tool):
             found = shutil.which(other)
             assert found, f"{other} is not on PATH"
             (tools / other).symlink_to(found)
-    result = make(scratch, "ci", os.environ | {"PATH": str(tools)})
+    result = make(scratch, "ci", MACHINE | {"PATH": str(tools)})
     assert stopped(result)
     [line] = setup_lines(result)
     assert line.startswith(f"make ci: {tool} is not on PATH. It must be ")
@@ -87,12 +90,11 @@ def test_missing_tool_stops(scratch, tmp_path, tool):
 # goals whose recipes -n prints in full on a set-up machine
 @pytest.mark.parametrize("goal", ["cells", "lef", "lib", "gls", "check-vddl", "signoff", "test", "pending"])
 def test_set_up_machine_passes(scratch, goal):
-    result = make(scratch, goal, dict(os.environ))
+    result = make(scratch, goal, MACHINE)
     assert result.returncode == 0, result.stderr
     assert not setup_lines(result)
 
 
 def test_goal_that_needs_nothing_ignores_the_machine(scratch):
-    result = make(scratch, "cells", {key: value for key, value in os.environ.items() if key not in ("PDK_ROOT", "FLOW_HOME")}
-                  | {"PATH": "/nonexistent"})
+    result = make(scratch, "cells", without("PDK_ROOT", "FLOW_HOME") | {"PATH": "/nonexistent"})
     assert result.returncode == 0, result.stderr
