@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from convergence import check_log_file, check_sum
 from readings import ReadingError, read_values
 
 LOG_FILE = "run.log"
@@ -23,7 +24,16 @@ def reading_names(cell):
         names.append(f"{cell}_{supply}_v")
         names += [f"{cell}_i{supply}_{state}_pa" for state in STATES]
         names += [f"{cell}_q{supply}_{period}" for period in PERIODS]
+    names += [f"{cell}_i{terminal}_{state}_pa" for terminal in ("a", "vss") for state in STATES]
     return names
+
+
+def check_sums(values, cell):
+    """The operating point of each state must draw currents that sum to zero over the cell's terminals."""
+    supplies, _ = CELLS[cell]
+    for state in STATES:
+        currents = {terminal: values[f"{cell}_i{terminal}_{state}_pa"] for terminal in supplies + ["a", "vss"]}
+        check_sum(currents, f"{cell}, {state}")
 
 
 def static_nw(values, cell, state):
@@ -77,7 +87,11 @@ def main():
     if "SIGNOFF_DIR" not in os.environ:
         raise ReadingError("SIGNOFF_DIR must be set, as signoff sets it for a post script")
     names = ["period_us"] + [name for cell in CELLS for name in reading_names(cell)]
-    values = read_values(Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE, names)
+    log = Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE
+    check_log_file(log)
+    values = read_values(log, names)
+    for cell in CELLS:
+        check_sums(values, cell)
     if values["period_us"] <= 0:
         raise ReadingError(f"the period is {values['period_us']:.6g} us")
     results = {cell: figures(values, cell) for cell in CELLS}

@@ -13,15 +13,18 @@
 Vdd_lc vdd_lc 0 {vdd}
 Vddl_lc vddl_lc 0 {vddl}
 Va_lc a_lc 0 dc 0 pulse(0 {vddl} 0 {edge} {edge} {period/2-edge} {period})
-Xlc a_lc z_lc vdd_lc vddl_lc 0 cordial_lcmlc_x1
+Vss_lc vss_lc 0 0
+Xlc a_lc z_lc vdd_lc vddl_lc vss_lc cordial_lcmlc_x1
 Cload_lc z_lc 0 {cload}
 
 Vdd_buf vdd_buf 0 {vdd}
 Va_buf a_buf 0 dc 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-Xbuf z_buf a_buf vdd_buf 0 sg13g2_buf_1
+Vss_buf vss_buf 0 0
+Xbuf z_buf a_buf vdd_buf vss_buf sg13g2_buf_1
 Cload_buf z_buf 0 {cload}
 
-* currents in pA and charges in C, positive out of each source; benches/compare.py makes the figures
+* currents in pA into each cell and charges in C, positive out of each source; benches/compare.py
+* makes the figures
 .control
 * static currents at the operating point, A held low, then high
 op
@@ -32,8 +35,13 @@ let buf_1_vdd_v = v(vdd_buf)
 let lcmlc_x1_ivdd_alow_pa = -i(vdd_lc) * 1e12
 let lcmlc_x1_ivddl_alow_pa = -i(vddl_lc) * 1e12
 let buf_1_ivdd_alow_pa = -i(vdd_buf) * 1e12
+let lcmlc_x1_ia_alow_pa = -i(va_lc) * 1e12
+let lcmlc_x1_ivss_alow_pa = -i(vss_lc) * 1e12
+let buf_1_ia_alow_pa = -i(va_buf) * 1e12
+let buf_1_ivss_alow_pa = -i(vss_buf) * 1e12
 print period_us lcmlc_x1_vdd_v lcmlc_x1_vddl_v buf_1_vdd_v
-print lcmlc_x1_ivdd_alow_pa lcmlc_x1_ivddl_alow_pa buf_1_ivdd_alow_pa
+print lcmlc_x1_ivdd_alow_pa lcmlc_x1_ivddl_alow_pa lcmlc_x1_ia_alow_pa lcmlc_x1_ivss_alow_pa
+print buf_1_ivdd_alow_pa buf_1_ia_alow_pa buf_1_ivss_alow_pa
 
 alter va_lc dc = $&vddl_level
 alter va_buf dc = $&vdd_level
@@ -43,8 +51,13 @@ let buf_1_a_high_v = v(a_buf)
 let lcmlc_x1_ivdd_ahigh_pa = -i(vdd_lc) * 1e12
 let lcmlc_x1_ivddl_ahigh_pa = -i(vddl_lc) * 1e12
 let buf_1_ivdd_ahigh_pa = -i(vdd_buf) * 1e12
+let lcmlc_x1_ia_ahigh_pa = -i(va_lc) * 1e12
+let lcmlc_x1_ivss_ahigh_pa = -i(vss_lc) * 1e12
+let buf_1_ia_ahigh_pa = -i(va_buf) * 1e12
+let buf_1_ivss_ahigh_pa = -i(vss_buf) * 1e12
 print lcmlc_x1_a_high_v buf_1_a_high_v
-print lcmlc_x1_ivdd_ahigh_pa lcmlc_x1_ivddl_ahigh_pa buf_1_ivdd_ahigh_pa
+print lcmlc_x1_ivdd_ahigh_pa lcmlc_x1_ivddl_ahigh_pa lcmlc_x1_ia_ahigh_pa lcmlc_x1_ivss_ahigh_pa
+print buf_1_ivdd_ahigh_pa buf_1_ia_ahigh_pa buf_1_ivss_ahigh_pa
 alter va_lc dc = 0
 alter va_buf dc = 0
 

@@ -4,11 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+from convergence import check_log_file, check_sum
 from readings import ReadingError, read_values
 
 LOG_FILE = "run.log"
 CONVERTER = "lcmlc_x1"
 SUPPLIES = {"ivdd": "VDD", "ivddl": "VDDL"}
+TERMINALS = {**SUPPLIES, "ia": "A", "ivss": "VSS"}
 STATES = {"alow": "A low", "ahigh": "A high"}
 LEVELS = {"": "the bottom of the span", "_top": "the top of the span"}
 METHODS = {"": "operating point", "_sweep": "DC sweep"}
@@ -39,6 +41,16 @@ def check_voltages(values):
                                f"and the DC sweep at {sweep:.6g} V")
 
 
+def check_sums(values):
+    """Every state of both methods must draw currents that sum to zero over the cell's terminals."""
+    for level, level_words in LEVELS.items():
+        for state, state_words in STATES.items():
+            for method, method_words in METHODS.items():
+                currents = {words: values[current_name(terminal, state, level, method)]
+                            for terminal, words in TERMINALS.items()}
+                check_sum(currents, f"{method_words}, {state_words}, {level_words}")
+
+
 def difference_pct(reference, other):
     """How far other lies from reference, in percent of reference; a difference under FLOOR_PA counts as 0."""
     difference = abs(other - reference)
@@ -66,10 +78,13 @@ def main():
     if "SIGNOFF_DIR" not in os.environ:
         raise ReadingError("SIGNOFF_DIR must be set, as signoff sets it for a post script")
     names = [voltage_name(level, method) for level in LEVELS for method in METHODS]
-    names += [current_name(supply, state, level, method) for supply in SUPPLIES for state in STATES
+    names += [current_name(terminal, state, level, method) for terminal in TERMINALS for state in STATES
               for level in LEVELS for method in METHODS]
-    values = read_values(Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE, names)
+    log = Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE
+    check_log_file(log)
+    values = read_values(log, names)
     check_voltages(values)
+    check_sums(values)
     rows = comparisons(values)
 
     print(f"static currents in pA at VDDL {values[voltage_name('', '')]:.4g} V and "

@@ -4,6 +4,7 @@ import os
 import sys
 from pathlib import Path
 
+from convergence import check_log_file
 from readings import ReadingError, read_values
 
 LOG_FILE = "run.log"
@@ -23,7 +24,9 @@ def main():
         raise ReadingError("SIGNOFF_DIR must be set, as signoff sets it for a post script")
     names = [f"{converter}_z_{level}_{period}" for converter in CONVERTERS
              for level in ("low", "high") for period in PERIODS]
-    values = read_values(Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE, names)
+    log = Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE
+    check_log_file(log)
+    values = read_values(log, names)
 
     levels = {converter: worst_levels(values, converter) for converter in CONVERTERS}
     for converter, (low, high) in levels.items():

@@ -4,10 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+from convergence import check_log_file, check_sum
 from readings import ReadingError, read_values
 
 LOG_FILE = "run.log"
 NAMES = ("tie_vddl_v", "tie_y_v", "tie_drop_v")
+# the tie and the converter input that it holds share every supply
+SUPPLIES = ("vdd", "vddl", "vss")
 # print may give only seven digits, about 1e-7 V on a level of a few hundred mV
 LEVEL_TOLERANCE_V = 1e-6
 
@@ -25,7 +28,11 @@ def drop_mv(values):
 def main():
     if "SIGNOFF_DIR" not in os.environ:
         raise ReadingError("SIGNOFF_DIR must be set, as signoff sets it for a post script")
-    values = read_values(Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE, NAMES)
+    log = Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE
+    check_log_file(log)
+    currents = [f"tie_i{supply}_pa" for supply in SUPPLIES]
+    values = read_values(log, NAMES + tuple(currents))
+    check_sum({supply: values[name] for supply, name in zip(SUPPLIES, currents)}, "the tie and its load")
     print(f"y_drop_mv = {drop_mv(values):.6g}")
 
 

@@ -5,6 +5,9 @@ import os
 import sys
 from pathlib import Path
 
+from convergence import check_log_file
+
+LOG_FILE = "run.log"
 LEVELS_FILE = "vddl_min.txt"
 COLUMNS = ["vddl_v", "z_low_v", "z_high_v"]
 GRID_STEP_MV = 10
@@ -82,7 +85,9 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
         raise LevelsError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
-    levels = read_levels(Path(os.environ["SIGNOFF_DIR"]) / LEVELS_FILE)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    check_log_file(folder / LOG_FILE, LevelsError)
+    levels = read_levels(folder / LEVELS_FILE)
     lowest, passes = lowest_passing(levels, vdd)
 
     print(f"Z limits: low below {SWING_MARGIN * vdd:.4f} V, high above {(1 - SWING_MARGIN) * vdd:.4f} V")

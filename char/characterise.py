@@ -15,6 +15,7 @@ from ngspice_batch import LOG_FILE
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "benches"))
 
+import convergence
 import readings
 
 CELL = "cordial_lcmlc_x1"
@@ -61,7 +62,7 @@ CROSSING_SHARE = 1e-3
 HELD_SHARE = 0.1
 
 WAVE_COLUMNS = ["time", "v(a)", "v(z)", "i(va)", "i(vvdd)", "i(vvddl)"]
-HELD_NAMES = ("held_vdd_a", "held_vddl_a", "held_z_v")
+HELD_NAMES = ("held_vdd_a", "held_vddl_a", "held_a_a", "held_vss_a", "held_z_v")
 
 RESULT_KEYS = {"cell", "corner", "process", "vdd", "vddl", "temp", "slews_ns", "loads_ff",
                "cell_rise_ns", "cell_fall_ns", "rise_transition_ns", "fall_transition_ns",
@@ -209,6 +210,8 @@ def held_deck(run, corner, netlist):
             + "op\n"
             + "let held_vdd_a = -i(vvdd)\n"
             + "let held_vddl_a = -i(vvddl)\n"
+            + "let held_a_a = -i(va)\n"
+            + "let held_vss_a = -i(vvss)\n"
             + "let held_z_v = v(z)\n"
             + f"print {' '.join(HELD_NAMES)}\n"
             + ".endc\n"
@@ -327,6 +330,8 @@ def edge_figures(wave, run, corner):
 def held_figures(values, run, corner):
     """Leakage power from both supplies with A held, once Z is seen to hold its level."""
     vdd = corner["vdd"]
+    currents = {terminal: values[f"held_{terminal}_a"] * 1e12 for terminal in ("vdd", "vddl", "a", "vss")}
+    convergence.check_sum(currents, f"A held with {run['state']}", CharacterisationError)
     z = values["held_z_v"]
     if run["state"] == "A" and z < (1 - HELD_SHARE) * vdd or run["state"] == "!A" and z > HELD_SHARE * vdd:
         raise CharacterisationError(f"Z is at {z:.6g} V at the operating point with {run['state']}, "

@@ -9,6 +9,8 @@ from characterise import (CONFIG, DECK_FILE, LOG_FILE, ROOT, CharacterisationErr
                           read_corner_list, read_results_header, read_values, run_ngspice,
                           spiceinit_text)
 
+import convergence
+
 CELL = "cordial_tiehi_vddl"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 WORK = ROOT / "build" / "char"
@@ -47,6 +49,8 @@ def deck(corner, netlist):
 
 def figures(values, corner):
     """Leakage power from every source and the level of Y, once Y is seen at VDDL."""
+    currents = {terminal: values[f"tie_{terminal}_a"] * 1e12 for terminal in ("vdd", "vddl", "vss")}
+    convergence.check_sum(currents, "the operating point", CharacterisationError)
     y = values["tie_y_v"]
     vddl = corner["vddl"]
     if abs(y - vddl) > LEVEL_SHARE * vddl:

@@ -3,8 +3,13 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
+
+import convergence
 
 LOG_FILE = "ngspice.log"
 TROUBLE = re.compile(
@@ -22,10 +27,12 @@ def spiceinit_text(error=NgspiceError):
     kit_init = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     if not kit_init.is_file():
         raise error(f"{kit_init} is missing")
-    return kit_init.read_text() + "\nset num_threads=1\n"
+    # ten digits, so that the currents of an operating point can be summed to the tolerance of benches/convergence.py
+    return kit_init.read_text() + "\nset num_threads=1\nset numdgt=10\n"
 
 
 def check_log(text, where, error=NgspiceError):
+    convergence.check_log(text, where, error)
     trouble = TROUBLE.search(text)
     if trouble:
         raise error(f"{where}: ngspice reported {trouble.group(0).strip()!r}")

@@ -17,6 +17,7 @@ from ngspice_batch import LOG_FILE
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "benches"))
 
+import convergence
 import readings
 
 SCHEMATIC = ROOT / "cells" / "cordial_lcmlc_x1.cdl"
@@ -54,7 +55,8 @@ SETTLED_ABS = 0.05e-9
 
 VOLTAGE_TOLERANCE = 1e-6
 WAVE_COLUMNS = ["time", "v(a)", "v(z)"]
-OP_NAMES = ("sizing_vdd_v", "sizing_vddl_v", "sizing_z_held_v", "sizing_iref_a")
+OP_NAMES = ("sizing_vdd_v", "sizing_vddl_v", "sizing_z_held_v", "sizing_iref_a", "sizing_ivddl_a",
+            "sizing_ia_a", "sizing_ivss_a")
 MN1_LINE = re.compile(r"(?m)^MN1 +B +AN +VSS +VSS +sg13_lv_nmos +w=(\S+)u +l=(\S+)u +m=(\S+) *$")
 
 
@@ -164,7 +166,9 @@ def deck_text(corner, variant):
 * A held low for the operating point
 Vdd_held vdd_held 0 {{vdd}}
 Vddl_held vddl_held 0 {{vddl}}
-Xheld 0 z_held vdd_held vddl_held 0 cordial_lcmlc_x1
+Va_held a_held 0 0
+Vss_held vss_held 0 0
+Xheld a_held z_held vdd_held vddl_held vss_held cordial_lcmlc_x1
 
 * A switching at 1 MHz
 Vdd vdd 0 {{vdd}}
@@ -179,6 +183,9 @@ let sizing_vdd_v = v(vdd_held)
 let sizing_vddl_v = v(vddl_held)
 let sizing_z_held_v = v(z_held)
 let sizing_iref_a = -i(vdd_held)
+let sizing_ivddl_a = -i(vddl_held)
+let sizing_ia_a = -i(va_held)
+let sizing_ivss_a = -i(vss_held)
 print {' '.join(OP_NAMES)}
 tran {EDGE * 1e9:g}n {PERIODS * PERIOD * 1e6:g}u 0 {MAX_STEP * 1e9:g}n
 set wr_singlescale
@@ -327,6 +334,8 @@ def measure(wave, vdd, vddl):
 def result(folder, corner, variant):
     """Return the row of one run from its log and waveform."""
     op = read_op(folder / LOG_FILE)
+    currents = {name: op[name] * 1e12 for name in ("sizing_iref_a", "sizing_ivddl_a", "sizing_ia_a", "sizing_ivss_a")}
+    convergence.check_sum(currents, f"{folder / LOG_FILE}, A held low", TradeError)
     for name, expected in (("sizing_vdd_v", corner["vdd"]), ("sizing_vddl_v", corner["vddl"])):
         if abs(op[name] - expected) > VOLTAGE_TOLERANCE:
             raise TradeError(f"{folder / LOG_FILE}: {name} is {op[name]:g} V, the corner asks for {expected:g} V")

@@ -13,7 +13,7 @@ T3-8 from its section "Review of the changed parts (turn 3)") and of a second re
 or planted fault that covers it, and its state in this tree as met, partly met or open. The
 figures by which a row is judged are given once, in the section of the specification that its
 state names. A figure quoted in a failing case is the stand-in figure of the review that made the
-finding, and is not a figure of this design.
+finding, unless the case says that it was measured on this design.
 
 .. list-table::
    :header-rows: 1
@@ -60,24 +60,22 @@ finding, and is not a figure of this design.
        specification). The antenna part stays open until cordial_antenna_lcin is built, as
        ``signoff/pending`` lists.
    * - DR4
-     - Tying the cascode gates to VSS barely moves the static current, so a maximum-only static
-       row never sees it. Leaving the gates open lets them float and, on the review's stand-in,
-       roughly halves the A-low current, which only a lower bound can catch.
+     - Measured on this design, the rows on the A-low current at the corner's ``vddl`` cannot see
+       the cascode gates left open. Settled, that current falls from 59.5 nA to 42.6 nA at
+       tt_27C and from 339 nA to 44.2 nA at ss_m40C, inside the bounds of iref_min and iref_max.
+       With the gates tied to VSS the A-low currents do not move at all.
      - blocker
-     - the patch opens the gates in schematic and layout alike, the A-low static current is
-       bounded from below (rows iref_min_tt and iref_min_ss) as well as above, the VSS-tied
-       patch is kept as a listed miss
-     - [[fault]] entries cascode_gate_open_tt and cascode_gate_open_ss
-       (``tests/faults/cascode_gate_open.patch``) on the lower bound at each CI corner, and the
-       VSS-tied patch run and listed
-     - Open. The fault is not judged yet. With the cascode gates open, the gate nets have no DC
-       path, so ngspice's gmin and source stepping fail and it prints its fallback point, and
-       the currents that the fault entries read from that point describe no state of the cell
-       (see Static current and power-down in the specification). The later work on the cascode
-       fault covers the row with static-power rows judged in a settled state (the A-high static
-       power at the corner's ``vddl`` and the A-low current at the top of the span) and a static
-       bench that settles a node with no DC path from two starts. The VSS-tied patch converges
-       and stays a listed miss.
+     - the patch opens the gates in schematic and layout alike, and static-power rows judged in
+       the settled state bound the A-high static power at the corner's ``vddl``
+       (static_power_ahigh_tt, static_power_ahigh_ss) and the A-low current at the top of the
+       span (iref_top_tt, iref_top_ss). The VSS-tied patch is kept as a listed miss.
+     - [[fault]] cascode_gate_open_tt on static_power_ahigh_tt and cascode_gate_open_ss on
+       iref_top_ss (``tests/faults/cascode_gate_open.patch``), and cascode_gate_vss
+       (``tests/faults/cascode_gate_vss.patch``) run and listed
+     - Met. The fault raises the A-high static power 5.2 times at tt_27C and 4.0 times at
+       ss_m40C, and fails all four rows (see Static current and power-down in the
+       specification). The VSS-tied patch moves the A-high current by a few percent only and
+       stays a listed miss.
    * - DR5
      - A single lowest VDDL per corner, found on the x1, is too low for the x4 and for a CMLC
        whose Z is taken straight from the mirror, yet every cell runs at that one value.
@@ -105,11 +103,10 @@ finding, and is not a figure of this design.
      - a characterised span above the recorded lowest VDDL, static rows at both of its ends,
        datasheet plots well above it
      - static-power rows at both ends of the span and the datasheet plot
-     - Partly met. The static bench gives both input states at both ends of the span at both CI
-       corners (see Static current and power-down in the specification), but only the A-low
-       current at the lower end is bounded by a row. A row at the top of the span comes with the
-       later work on the cascode fault. The datasheet plot is not built, as ``signoff/pending``
-       lists.
+     - Partly met. The static and settled benches give both input states at both ends of the
+       span at both CI corners (see Static current and power-down in the specification), and the
+       A-low current is bounded at both ends (iref_min, iref_max, iref_top) and the A-high static
+       power at the lower end. The datasheet plot is not built, as ``signoff/pending`` lists.
    * - DR8
      - With VDDL absent, BN rests on a leakage balance between MN2 and the mirrored MN1, so Z
        can read 1 or sit midway with crowbar current. A flag built on it reads 1 with no VDDL,
@@ -140,9 +137,8 @@ finding, and is not a figure of this design.
      - static figures from the operating point with the input held, agreement with a separately
        written DC sweep within the limit and floor of row static_agreement
      - row static_agreement and its hand check
-     - Met for the built cell (see Static current and power-down in the specification). A bench
-       that rejects an operating point that did not converge comes with the later work on the
-       cascode fault (T3-1).
+     - Met for the built cell (see Static current and power-down in the specification). Every
+       bench that takes an operating point now refuses one that did not converge (T3-1).
    * - DR11
      - Energy per transition subtracted a whole period of static energy after halving, which
        turns a positive result negative.
@@ -206,11 +202,11 @@ finding, and is not a figure of this design.
      - every bench rejects an operating point that did not converge, a node with no DC path is
        settled from two starts, and static-power rows with reasons of their own stand at the
        A-high state and at the top of the span
-     - the later work on the central cell, with tests on a floating-gate netlist and
-       cascode_gate_open entries on those rows
-     - Open, together with DR4. The static bench as it stands is described in Static current
-       and power-down in the specification, and the later work on the cascode fault covers the
-       rest.
+     - ``benches/convergence.py`` in every bench that takes an operating point and in
+       ``char/ngspice_batch.py``, the settled bench ``benches/settled.py``,
+       ``tests/test_convergence.py`` and ``tests/test_settled.py`` with a netlist whose gate has
+       no DC path and one held by gate tunnelling alone, and the cascode_gate_open entries
+     - Met, together with DR4 (see Static current and power-down in the specification).
    * - T3-2
      - The floorplan puts the whole converter segment in one row, so the segment rather than the
        logic sets the core width, and a 16-bit VDDL bus needs a core far wider than the default.

@@ -480,58 +480,188 @@ with a separately written DC sweep of VDDL (105.9451 nA against 105.9459 nA, tt,
 Static current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ``benches/static.sp`` takes the operating point with A held low and held high at the
-corner's ``vddl`` and 0.20 V above it, and ``benches/static_dc.sp``, written separately, sweeps
-VDDL over the same span with A held. ``benches/static.py`` prints both and their largest
-difference in percent, where a difference below 0.1 pA counts as 0 (row static_agreement, at
-most 5%). Run on the extracted cell with ``signoff sim signoff/cordial.toml static``:
+Static figures come from one of two methods. Where every node of the cell has a DC path they are
+taken from the operating point, and where a net has none, as with the cascode gates of the
+planted fault cascode_gate_open, they are taken from a long transient that settles the cell from
+two starts.
 
-.. list-table:: Static current from the operating point, extracted cell
+.. list-table:: Static figures and their method
+   :header-rows: 1
+
+   * - figures
+     - method
+     - bench
+   * - static_agreement, iref_min_tt, iref_min_ss, iref_max_tt, iref_max_ss
+     - operating point and DC sweep
+     - ``benches/static.sp`` with ``benches/static_dc.sp``
+   * - powerdown_z_lcmlc_x1, powerdown_z_lcmlc_x1_ss_samples
+     - operating point
+     - ``benches/powerdown.sp``
+   * - tie_level
+     - operating point
+     - ``benches/tie.sp``
+   * - static power of the comparison with sg13g2_buf_1
+     - operating point
+     - ``benches/compare.sp``
+   * - Liberty leakage of both cells
+     - operating point
+     - ``char/characterise.py``, ``char/characterise_tie.py``
+   * - static_power_ahigh_tt, static_power_ahigh_ss, iref_top_tt, iref_top_ss
+     - settled from two starts
+     - ``benches/settled.py``
+
+An operating point counts only when ngspice converged on it. Every bench that takes one meters
+each terminal of the cell, and ``benches/convergence.py`` refuses the run when ngspice's log shows
+its fallback (the lines "Warning: source stepping failed" and "Note: Transient op started") or a
+failed analysis, quoting ngspice's lines, or when the currents into the cell do not sum to zero
+within 0.01 pA plus 1 ppm of the largest terminal current. A gmin stepping failure that source
+stepping then mends is a converged point. In the sign-off run of this specification the sums stay
+below 0.001 pA. ngspice's strict_errorhandling does not turn the fallback into an error in
+ngspice 45 (the exit status stays 0), so the refusal reads the log. The characterisation steps
+apply the same two checks through ``char/ngspice_batch.py``, and the transient benches apply the
+log check to the operating point that starts each transient.
+
+``benches/static.sp`` takes the operating point with A held low and held high at the corner's
+``vddl`` and 0.20 V above it, and ``benches/static_dc.sp``, written separately, sweeps VDDL over
+the same span with A held. ``benches/static.py`` prints both and their largest difference in
+percent, where a difference below 0.1 pA counts as 0 (row static_agreement, at most 5%). The
+agreement check was compared once with stand-in cells of known currents in
+``tests/test_static.py``, which also holds cases just either side of 5% and of the 0.1 pA floor.
+
+``benches/settled.py`` runs as a command bench. It reads the extracted netlist that signoff
+writes, starts every internal net of the cell (and Z) once at VSS and once at VDD with ``.ic``,
+and runs a 1 s transient in each of the five states: A low and A high at the corner's ``vddl``
+and 0.20 V above it, and VDDL absent (VDDL and A at 0 V). Each terminal current is averaged over
+the second half of the run. The two starts must agree within 1% or 0.1 pA for every current and
+within 1 mV for Z, and each state's currents must sum to zero within ngspice's own transient
+tolerance (1 pA plus 1e-3 of the largest current). The bench prints the mean of the two starts,
+the static power (VDD and VDDL current times voltage) and the widest difference between the
+starts. On the design the settled currents equal those of the operating point within 0.01%. The
+gates left open by the planted fault settle where their tunnelling currents balance, about 0.86 V
+and 1.11 V with A low and 1.08 V and 0.38 V with A high at tt_27C. In a study with separately
+written decks on the fault's extracted netlist, the two starts agreed within 0.1% after 0.1 s at
+tt_27C, while at ss_m40C the A-high VDD current still differed by 11% after 0.1 s and agreed
+within 0.05% after 1 s, which sets the length of the run.
+
+.. list-table:: Settled static currents of the extracted cell and of the open-cascode fault
    :header-rows: 1
 
    * - corner
+     - state
      - VDDL
-     - VDD, A low
-     - VDDL, A low
-     - VDD, A high
-     - VDDL, A high
+     - VDD current
+     - VDDL current
+     - VDD current, fault
    * - tt_27C
+     - A low
      - 0.21 V
      - 59.5 nA
      - 26.8 pA
+     - 42.6 nA
+   * - tt_27C
+     - A high
+     - 0.21 V
      - 265 pA
      - 31.7 pA
+     - 1400 pA
    * - tt_27C
+     - A low
      - 0.41 V
      - 3.48 uA
      - 33.5 pA
+     - 630 nA
+   * - tt_27C
+     - A high
+     - 0.41 V
      - 260 pA
      - 38.2 pA
+     - 1394 pA
+   * - tt_27C
+     - VDDL absent
+     - 0 V
+     - 176 pA
+     - -0.147 pA
+     - 438 pA
    * - ss_m40C
+     - A low
      - 0.40 V
      - 339 nA
      - 0.104 pA
+     - 44.2 nA
+   * - ss_m40C
+     - A high
+     - 0.40 V
      - 1.70 pA
      - 0.016 pA
+     - 6.88 pA
    * - ss_m40C
+     - A low
      - 0.60 V
      - 8.51 uA
      - 0.591 pA
+     - 47.0 nA
+   * - ss_m40C
+     - A high
+     - 0.60 V
      - 1.59 pA
      - 0.021 pA
+     - 6.67 pA
+   * - ss_m40C
+     - VDDL absent
+     - 0 V
+     - 3.75 pA
+     - -0.021 pA
+     - 28.9 pA
 
-The two methods agree within 1.4e-5 % at ss_m40C and exactly at tt_27C, as they do in the sign-off
-run of this specification. The A-low current grows 58 times over the span at tt_27C and 25 times
-at ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is not
-built yet. The agreement check was compared once with stand-in cells of known currents in
-``tests/test_static.py``, which also holds cases just either side of 5% and of the 0.1 pA floor.
+A negative current flows out of the cell. With VDDL absent the VDDL pin carries the leakage of
+the island back into the source. The VDDL current of the fault equals that of the design within
+0.2 pA in every state. The A-low current grows 58 times over the span at tt_27C and 25 times at
+ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is not
+built yet.
 
-The operating point describes the cell only where ngspice converges on it. Every node of the
-cell has a DC path, and in the sign-off run of this specification the static runs log no failed
-gmin or source stepping at either corner. The bench does not yet reject a point that did not
-converge. With the cascode gates open (the planted fault cascode_gate_open) the gate nets have no
-DC path, gmin and source stepping fail, and ngspice prints its fallback point, whose currents do
-not balance against the DC sweep. That fault is therefore not judged yet.
+At the corner's own VDDL the reference current is limited by MN1, whose gate sees only VDDL, so
+the half-on cascode of the fault still passes most of it at tt_27C (42.6 nA against 59.5 nA). At
+ss_m40C it falls to 44.2 nA, still above the least current of the row iref_min_ss. The open gates
+show in the A-high static power, which the fault raises 5.2 times at tt_27C (1687 pW against
+325 pW) and 4.0 times at ss_m40C (8.26 pW against 2.05 pW), and in the A-low current at the top
+of the span, where MN1 asks for microamps that the throttled cascode cannot pass (5.5 times lower
+at tt_27C and 181 times lower at ss_m40C). Four project rows bound these figures, each for a
+reason of its own:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bound
+     - reason
+   * - static_power_ahigh_tt
+     - at most 412 pW
+     - the static power of the paper's converter, 0.412 nW with A high at VDDL = 0.2 V ("A 16 ns,
+       28 fJ Wide-Range Subthreshold Level Converter Using Low-Voltage Current Mirror", Section
+       4.2, Performance Comparison of LCM LC with Existing LCs); the design draws 325 pW
+   * - static_power_ahigh_ss
+     - at most 4.1 pW
+     - twice the 2.05 pW of the chosen sizes, as for iref_max_ss, so that a change that doubles
+       the static power fails CI
+   * - iref_top_tt
+     - 1740 nA to 6950 nA
+     - the datasheet gives the A-low current at the top of the span (3.48 uA), which must hold
+       within a factor of 2, and the falling delay at the top of the span rests on it
+   * - iref_top_ss
+     - 4250 nA to 17000 nA
+     - as iref_top_tt, for the datasheet's 8.51 uA
+
+The fault fails all four rows. The [[fault]] entry cascode_gate_open_tt points at
+static_power_ahigh_tt and cascode_gate_open_ss at iref_top_ss, and in the sign-off run of this
+specification both are caught. The figures of both tables come from that run's settled bench on
+the design and in the fault copies.
+
+The planted fault cascode_gate_vss ties both cascode gates to VSS instead. The cascode gates see
+at most VDDL while their sources sit near 1 V, so both cascodes are fully on with the gates at A
+or at VSS. The A-low currents match those of the design to four digits at both ends of the span,
+and the A-high VDD current rises by 2.4% at tt_27C (271 pA against 265 pA) and by 4.3% at the
+top of the span. No static-power row can see that, and the fault stays a listed miss in
+``signoff/pending``.
 
 ``benches/powerdown.sp`` holds VDDL and A at 0 V and takes Z and the VDD current from the operating
 point. signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the

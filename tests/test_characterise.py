@@ -164,7 +164,8 @@ def test_charge_takes_off_the_standing_current():
 
 # operating points
 
-HELD_VALUES = {"held_vdd_a": 5.949211e-08, "held_vddl_a": 2.679861e-11, "held_z_v": 4.540529e-08}
+HELD_VALUES = {"held_vdd_a": 5.949211e-08, "held_vddl_a": 2.679861e-11, "held_a_a": -4.31288e-12,
+               "held_vss_a": -5.95146e-08, "held_z_v": 4.540529e-08}
 
 
 def test_held_log():
@@ -207,9 +208,23 @@ def test_held_level_limit(state, z, passes):
 
 
 def test_negative_leakage_fails():
-    values = HELD_VALUES | {"held_vdd_a": -1e-12, "held_vddl_a": 1e-12}
+    values = HELD_VALUES | {"held_vdd_a": -1e-12, "held_vddl_a": 1e-12, "held_vss_a": 4.31288e-12}
     with pytest.raises(characterise.CharacterisationError, match="not positive"):
         characterise.held_figures(values, {"kind": "held", "state": "!A"}, CORNER)
+
+
+# the four currents of the recorded point sum to -0.00427 pA, against a tolerance of 0.01 pA plus
+# 1e-6 of the VSS current, 0.0695 pA
+@pytest.mark.parametrize("vss, passes", [(-5.951453e-08, True), (-5.951452e-08, False),
+                                         (-5.951466e-08, True), (-5.951467e-08, False)])
+def test_held_currents_must_sum_to_zero(vss, passes):
+    values = HELD_VALUES | {"held_vss_a": vss}
+    run = {"kind": "held", "state": "!A"}
+    if passes:
+        characterise.held_figures(values, run, CORNER)
+    else:
+        with pytest.raises(characterise.CharacterisationError, match="A held with !A: the currents into the cell"):
+            characterise.held_figures(values, run, CORNER)
 
 
 # picks
@@ -365,6 +380,20 @@ def test_failed_run_leaves_no_results(tmp_path):
         characterise.main(["--netlist", str(netlist), "--work", str(tmp_path / "work"), "--corner", "tt_27C",
                            "--jobs", "2"])
     assert not stale.exists()
+
+
+# the held operating points of the schematic at each corner, as the characterisation runs them
+
+@pytest.mark.parametrize("name, state", [("tt_27C", "A"), ("tt_27C", "!A"), ("ss_m40C", "A"), ("ss_m40C", "!A")])
+def test_held_point_of_the_schematic_sums_to_zero(tmp_path, name, state):
+    corners, _ = characterise.read_corner_list(ROOT / "signoff" / "cordial.toml", [name])
+    netlist = tmp_path / "lcmlc_x1.spice"
+    netlist.write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "cordial_lcmlc_x1.cdl").read_text()))
+    run = {"kind": "held", "state": state}
+    folder = kit_folder(tmp_path / "held")
+    characterise.prepare(folder, run, corners[0], netlist, characterise.spiceinit_text())
+    characterise.run_ngspice(folder)
+    assert characterise.measure(folder, run, corners[0])["leakage"] > 0
 
 
 # one delay and one energy of each edge against a second deck that ngspice measures itself, on the

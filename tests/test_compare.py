@@ -82,6 +82,9 @@ def test_settled_within_one_percent(tmp_path, third, settled):
     pytest.param(lambda text: with_value(text, "buf_1_fall", "-4.5e-10"),
                  "buf_1: Z crosses before A", id="negative_delay"),
     pytest.param(lambda text: with_value(text, "period_us", "0"), "the period is 0 us", id="no_period"),
+    # 0.011 pA off a sum that may stray 0.0101 pA from zero
+    pytest.param(lambda text: with_value(text, "buf_1_ivss_ahigh_pa", "-8.650578556e+01"),
+                 "buf_1, ahigh: the currents into the cell", id="unbalanced"),
     pytest.param(None, "is missing", id="missing"),
 ])
 def test_bad_output_prints_no_figure(tmp_path, change, message):

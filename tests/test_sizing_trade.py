@@ -107,7 +107,8 @@ def op_case(tmp_path, text):
 def test_recorded_operating_point():
     values = sizing_trade.read_op(CASES / "op_log.txt")
     assert values == {"sizing_vdd_v": 1.2, "sizing_vddl_v": 0.23, "sizing_z_held_v": 4.683624e-08,
-                      "sizing_iref_a": 1.059459e-07}
+                      "sizing_iref_a": 1.059459e-07, "sizing_ivddl_a": 2.75355e-11, "sizing_ia_a": -5.3496e-12,
+                      "sizing_ivss_a": -1.05968e-07}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -148,8 +149,12 @@ def test_run_result_combines_log_and_waveform(tmp_path):
      "sizing_vddl_v is 0.19 V, the corner asks for 0.23 V"),
     (lambda text: text.replace("sizing_z_held_v = 4.683624e-08", "sizing_z_held_v = 6.0e-01"), "pass.txt",
      "Z is at 0.6 V with A held low"),
-    (lambda text: text.replace("sizing_iref_a = 1.059459e-07", "sizing_iref_a = -1.0e-12"), "pass.txt",
+    (lambda text: text.replace("sizing_iref_a = 1.059459e-07", "sizing_iref_a = -1.0e-12")
+     .replace("sizing_ivss_a = -1.05968e-07", "sizing_ivss_a = -2.11859e-11"), "pass.txt",
      "the VDD current with A held low is -1e-12 A"),
+    # the recorded currents sum to 0.0859 pA, within 0.116 pA, and to 0.1165 pA with A moved by 0.0306 pA
+    (lambda text: text.replace("sizing_ia_a = -5.34960e-12", "sizing_ia_a = -5.31900e-12"), "pass.txt",
+     "A held low: the currents into the cell"),
 ])
 def test_bad_run_gives_no_figure(tmp_path, log_change, wave_name, message):
     folder = run_folder(tmp_path, log_change((CASES / "op_log.txt").read_text()), wave_name)
@@ -297,6 +302,17 @@ def test_run_without_operating_point_gives_no_figure(tmp_path):
     sizing_trade.run_ngspice(folder)
     with pytest.raises(sizing_trade.TradeError, match="no line 'sizing_vdd_v = number'"):
         sizing_trade.result(folder, CORNER, VARIANT)
+
+
+# the operating point of the chosen sizes at each corner, as the study runs it, without its transient
+@pytest.mark.parametrize("name", ["tt_27C", "ss_m40C"])
+def test_operating_point_of_each_corner_sums_to_zero(tmp_path, name):
+    corner = {corner["name"]: corner for corner in sizing_trade.read_corners()}[name]
+    deck = re.sub(r"(?m)^(tran|wrdata) .*$", "", sizing_trade.deck_text(corner, VARIANT))
+    folder = kit_folder(tmp_path, deck, corner)
+    sizing_trade.run_ngspice(folder)
+    with pytest.raises(sizing_trade.TradeError, match="is missing, so ngspice wrote no waveform"):
+        sizing_trade.result(folder, corner, VARIANT)
 
 
 # the study's reference current against a second deck: a DC sweep of VDDL up to the corner's value

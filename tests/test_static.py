@@ -18,11 +18,23 @@ LEVELS = ["", "_top"]
 
 
 
+def reading(text, name):
+    return float(re.search(rf"(?m)^{name} = (\S+)$", text)[1])
+
+
+def with_current(text, name, word):
+    """The case with one current set to word in pA and the VSS current of its state moved by as much
+    the other way, so that the cell's currents still sum to zero."""
+    vss = re.sub(r"^lcmlc_x1_i[a-z]+_", "lcmlc_x1_ivss_", name)
+    moved = reading(text, vss) - (float(word) - reading(text, name))
+    return with_value(with_value(text, name, word), vss, f"{moved:.10e}")
+
+
 def with_currents(text, currents):
     """The case with each named current of both methods set to (operating point, sweep) in pA."""
     for name, (point, sweep) in currents.items():
-        text = with_value(text, f"lcmlc_x1_{name}_pa", point)
-        text = with_value(text, f"lcmlc_x1_{name}_sweep_pa", sweep)
+        text = with_current(text, f"lcmlc_x1_{name}_pa", point)
+        text = with_current(text, f"lcmlc_x1_{name}_sweep_pa", sweep)
     return text
 
 
@@ -74,11 +86,13 @@ def test_largest_difference_in_either_order(tmp_path, first, second):
 
 @pytest.mark.parametrize("change, message", [
     pytest.param(lambda text: (CASES / "sweep_failed_log.txt").read_text(),
-                 "no line 'lcmlc_x1_vddl_sweep_v = number'", id="sweep_failed"),
+                 "run simulation(s) aborted", id="sweep_failed"),
     pytest.param(lambda text: (CASES / "truncated_log.txt").read_text(),
                  "no line 'lcmlc_x1_ivdd_alow_top_sweep_pa = number'", id="truncated"),
     pytest.param(lambda text: with_value(text, "lcmlc_x1_ivdd_ahigh_pa", "1.33.45e+02"),
                  "not a number", id="garbled"),
+    pytest.param(lambda text: with_value(text, "lcmlc_x1_ia_ahigh_pa", "-6.91.7e-01"),
+                 "lcmlc_x1_ia_ahigh_pa is not a number", id="garbled_a"),
     pytest.param(lambda text: with_value(text, "lcmlc_x1_ivddl_alow_sweep_pa", "-nan"),
                  "not finite", id="nan"),
     pytest.param(lambda text: text + text, "printed 2 times", id="repeated"),
@@ -99,15 +113,46 @@ def test_bad_output_prints_no_figure(tmp_path, change, message):
     assert not ANY_FIGURE.search(result.stdout)
 
 
+def test_fallback_log_is_refused_with_its_lines(tmp_path):
+    result = run_post(tmp_path, (CASES / "fallback_log.txt").read_text())
+    assert result.returncode != 0
+    assert "Warning: source stepping failed" in result.stderr
+    assert "Note: Transient op started" in result.stderr
+    assert not ANY_FIGURE.search(result.stdout)
+
+
+# the tolerance is 0.01 pA plus 1e-6 of the largest current, the VSS current: 0.0619 pA with A low
+# at the bottom of the span, and 3.6950 pA with A low at the top of the span by the sweep
+@pytest.mark.parametrize("state, off, passes", [
+    ("alow", 0.0617, True), ("alow", 0.0620, False), ("alow", -0.0617, True), ("alow", -0.0620, False),
+    ("alow_top_sweep", 3.6945, True), ("alow_top_sweep", 3.6955, False),
+    ("alow_top_sweep", -3.6945, True), ("alow_top_sweep", -3.6955, False),
+])
+def test_vss_current_either_side_of_the_sum_tolerance(tmp_path, state, off, passes):
+    text = (CASES / "run_log.txt").read_text()
+    others = sum(reading(text, f"lcmlc_x1_{terminal}_{state}_pa") for terminal in ("ivdd", "ivddl", "ia"))
+    result = run_post(tmp_path, with_value(text, f"lcmlc_x1_ivss_{state}_pa", f"{off - others:.10e}"))
+    if passes:
+        figures(result)
+    else:
+        assert result.returncode != 0
+        assert re.search(r"the currents into the cell \(.*\) sum to -?\d+\.\d+ pA, more than", result.stderr)
+        assert not ANY_FIGURE.search(result.stdout)
+
+
 def ngspice(folder, deck):
     return bench_post.run_ngspice(folder, deck)
 
 
-def run_bench(folder, header):
+def write_bench(folder, header):
     """The bench with its sweep, as signoff runs it: the header's lines ahead of the deck's body."""
     shutil.copy(ROOT / "benches" / "static_dc.sp", folder)
     title, body = (ROOT / "benches" / "static.sp").read_text().split("\n", 1)
     (folder / "bench.sp").write_text(f"{title}\n{header}{body}")
+
+
+def run_bench(folder, header):
+    write_bench(folder, header)
     ngspice(folder, "bench.sp")
     result = run_post(folder)
     assert result.returncode == 0, result.stderr
@@ -174,11 +219,12 @@ print drain_pa
 
 
 def kit_models(folder):
-    """Write the kit's start-up file, with one thread, into folder and return its MOS model library."""
+    """Write the kit's start-up file, with one thread and signoff's ten digits, into folder and return its
+    MOS model library."""
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set")
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice")
-    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text() + "\nset num_threads=1\nset numdgt=10\n")
     return kit / "models" / "cornerMOSlv.lib"
 
 
@@ -205,3 +251,18 @@ def test_schematic_methods_agree_and_match_mn1(tmp_path):
     (tmp_path / "lone.sp").write_text(lone)
     mn1_pa = float(re.search(r"(?m)^drain_pa = (\S+)$", ngspice(tmp_path, "lone.sp"))[1])
     assert values["lcmlc_x1_iref_na"] * 1000 == pytest.approx(mn1_pa, rel=0.02)
+
+
+# a stand-in with a node that only capacitors reach, on which ngspice 45 fails gmin and source
+# stepping and falls back to its transient op
+
+def test_node_without_dc_path_is_refused(tmp_path):
+    models = kit_models(tmp_path)
+    shutil.copy(ROOT / "tests" / "cases" / "settled" / "no_dc_path.spice", tmp_path)
+    write_bench(tmp_path, f".lib {models} mos_tt\n.temp 27\n.param vdd=1.2 vddl=0.21\n.include no_dc_path.spice\n")
+    bench_post.run_ngspice_as_signoff(tmp_path, "bench.sp")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "source stepping failed" in result.stderr
+    assert "Transient op started" in result.stderr
+    assert not ANY_FIGURE.search(result.stdout)

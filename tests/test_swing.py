@@ -57,6 +57,7 @@ def test_worse_period_is_reported(tmp_path, level, second, third, worse):
     pytest.param(lambda text: with_value(text, "lcmlc_x1_z_high_third", "nan"), "not finite", id="nan"),
     pytest.param(lambda text: text + text, "printed 2 times", id="repeated"),
     pytest.param(lambda text: "", "no line 'lcmlc_x1_z_low_second = number'", id="empty"),
+    pytest.param(bench_post.with_fallback, "source stepping failed / Note: Transient op started", id="fallback"),
     pytest.param(None, "is missing", id="missing"),
 ])
 def test_bad_output_prints_no_figure(tmp_path, change, message):

@@ -70,6 +70,9 @@ def test_either_side_of_the_limit(tmp_path, y, drop, expected, meets):
     pytest.param(lambda text: with_value(text, "tie_drop_v", "3.753091444e-04"), "does not match",
                  id="sign_flipped"),
     pytest.param(lambda text: with_levels("0", "0", "0"), "had no supply", id="no_vddl"),
+    # 0.0104 pA off, where the sum may stray 0.0103 pA from zero
+    pytest.param(lambda text: with_value(text, "tie_ivss_pa", "-3.036823753e+02"),
+                 "the tie and its load: the currents into the cell", id="unbalanced"),
     pytest.param(None, "is missing", id="missing"),
 ])
 def test_bad_output_prints_no_figure(tmp_path, change, message):
@@ -208,7 +211,9 @@ def test_leakage_by_hand():
 @pytest.mark.parametrize("change, message", [
     ({"tie_y_v": 0.188}, "not within 10% of VDDL"),
     ({"tie_y_v": 0.232}, "not within 10% of VDDL"),
-    ({"tie_vdd_a": -1e-12}, "not positive"),
+    ({"tie_vdd_a": -1e-12, "tie_vss_a": -1e-12}, "not positive"),
+    # 0.011 pA off, where the sum may stray 0.01 pA from zero
+    ({"tie_vss_a": -7.011e-12}, "the operating point: the currents into the cell"),
 ])
 def test_leakage_refused(change, message):
     values = {"tie_vdd_a": 5e-12, "tie_vddl_a": 2e-12, "tie_vss_a": -7e-12, "tie_y_v": 0.2099} | change

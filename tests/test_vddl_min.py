@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+import bench_post
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "vddl_min"
 POST = ROOT / "benches" / "vddl_min.py"
@@ -16,9 +18,14 @@ FIGURE = re.compile(r"^lcmlc_x1_v = (\S+)$", re.MULTILINE)
 ANY_FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=", re.MULTILINE)
 
 
-def run_post(tmp_path, case=None):
+def run_post(tmp_path, case=None, log=None):
+    """Run the post script on a levels case, beside a clean log of the deck unless log gives another."""
     if case:
         shutil.copy(CASES / case, tmp_path / "vddl_min.txt")
+    if log is None:
+        log = (CASES / "run_log.txt").read_text()
+    if log:
+        (tmp_path / "run.log").write_text(log)
     environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
@@ -53,10 +60,23 @@ def test_lowest_vddl(tmp_path, case, lowest):
     ("off_grid.txt", "off the grid [255]"),
     ("repeated_value.txt", "0.22 V appears twice"),
     ("coarse_grid.txt", "10 mV steps"),
-    (None, "is missing"),
+    (None, "vddl_min.txt is missing"),
 ])
 def test_bad_scan_prints_no_figure(tmp_path, case, message):
     result = run_post(tmp_path, case)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "lcmlc_x1_v" not in result.stdout
+
+
+# the levels are read only from a run whose log shows every operating point converged
+@pytest.mark.parametrize("fallback, message", [
+    (True, "source stepping failed / Note: Transient op started"),
+    (False, "run.log is missing, so ngspice wrote no log"),
+])
+def test_bad_log_prints_no_figure(tmp_path, fallback, message):
+    log = bench_post.with_fallback((CASES / "run_log.txt").read_text()) if fallback else ""
+    result = run_post(tmp_path, "low_just_passing.txt", log)
     assert result.returncode != 0
     assert message in result.stderr
     assert "lcmlc_x1_v" not in result.stdout

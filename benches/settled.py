@@ -1,0 +1,217 @@
+"""Static currents of cordial_lcmlc_x1 settled by a long transient from two starts.
+
+A net with no DC path, such as a gate left open, has no operating point that ngspice can be
+trusted to find. Its state is set by leakage and gate tunnelling currents of well under 1 pA, so
+every internal net is started once at VSS and once at VDD and left to settle. The two ends must
+agree. Run by signoff as a command bench, once for each corner."""
+
+import os
+import sys
+from pathlib import Path
+
+from convergence import check_log, check_sum
+from readings import ReadingError, read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.append(str(ROOT / "char"))
+
+import ngspice_batch
+
+CELL = "cordial_lcmlc_x1"
+CONVERTER = "lcmlc_x1"
+PORTS = ("A", "Z", "VDD", "VDDL", "VSS")
+TERMINALS = ("vdd", "vddl", "a", "vss")
+SPAN_V = 0.20
+
+# VDDL and A of each state, in shares of (vddl, span)
+STATES = {
+    "alow": ((1, 0), (0, 0)),
+    "ahigh": ((1, 0), (1, 0)),
+    "alow_top": ((1, 1), (0, 0)),
+    "ahigh_top": ((1, 1), (1, 1)),
+    "absent": ((0, 0), (0, 0)),
+}
+
+# at ss and -40 C the open cascode gates of the planted fault still differ by 11% after 0.1 s
+STOP_S = 1.0
+STEPS = 1000
+# currents are averaged over the second half, where the displacement currents have died away
+AVERAGE_FROM = 0.5
+
+AGREE_PCT = 1.0
+FLOOR_PA = 0.1
+Z_AGREE_V = 1e-3
+
+# a transient point converges to ngspice's abstol and reltol, not to the tolerance of an operating point
+SUM_FLOOR_PA = 1.0
+SUM_SHARE = 1e-3
+
+DECK_FILE = "settled.sp"
+
+
+class SettledError(ReadingError):
+    pass
+
+
+def internal_nets(text, cell=CELL):
+    """Every net of the cell's subcircuit that is not a port, from a SPICE netlist."""
+    nets = None
+    ports = ()
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0] == "+":
+            if words and words[0] == "+" and nets is not None:
+                raise SettledError(f"line {number}: continued lines are not read")
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports = tuple(word.upper() for word in words[2:])
+            if ports != PORTS:
+                raise SettledError(f"line {number}: {cell} has the ports {' '.join(words[2:])}, "
+                                   f"not {' '.join(PORTS)}")
+            nets = []
+        elif nets is None:
+            continue
+        elif head.startswith(".ends"):
+            return sorted(set(nets) - {port.lower() for port in ports} - {"0"})
+        elif head[0] in "xm":
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+            count = 4 if head[0] == "m" else len(nodes)
+            if len(nodes) < count or count < 2:
+                raise SettledError(f"line {number}: cannot read the nodes of {words[0]}")
+            nets += [node.lower() for node in nodes[:count]]
+        elif head[0] in "crdb":
+            if len(words) < 4:
+                raise SettledError(f"line {number}: cannot read the nodes of {words[0]}")
+            nets += [node.lower() for node in words[1:3]]
+        else:
+            raise SettledError(f"line {number}: {words[0]} is no element that this bench reads")
+    raise SettledError(f"no .subckt {cell} ... .ends")
+
+
+def state_levels(state, vddl):
+    (vddl_share, vddl_span), (a_share, a_span) = STATES[state]
+    return vddl_share * vddl + vddl_span * SPAN_V, a_share * vddl + a_span * SPAN_V
+
+
+def value_names(state):
+    names = [f"{CONVERTER}_i{terminal}_{state}_pa" for terminal in TERMINALS]
+    return names + [f"{CONVERTER}_z_{state}_v"]
+
+
+def deck(header, netlist, nets, vdd, vddl, start):
+    lines = [f"* {CELL} settled from every internal net at {start:g} V",
+             f'.include "{header}"', f'.include "{netlist}"']
+    for state in STATES:
+        supply, a = state_levels(state, vddl)
+        lines += [f"Vvdd_{state} vdd_{state} 0 {vdd:.9g}",
+                  f"Vvddl_{state} vddl_{state} 0 {supply:.9g}",
+                  f"Va_{state} a_{state} 0 {a:.9g}",
+                  f"Vvss_{state} vss_{state} 0 0",
+                  f"X{state} a_{state} z_{state} vdd_{state} vddl_{state} vss_{state} {CELL}",
+                  ".ic " + " ".join([f"v(z_{state})={start:g}"] + [f"v(x{state}.{net})={start:g}" for net in nets])]
+    lines += [".control", f"tran {STOP_S / STEPS:.6g} {STOP_S:.6g}"]
+    begin = f"{STOP_S * AVERAGE_FROM:.6g}"
+    for state in STATES:
+        for terminal in TERMINALS:
+            lines += [f"meas tran mean_{terminal}_{state} avg i(v{terminal}_{state}) from={begin} to={STOP_S:.6g}",
+                      f"let {CONVERTER}_i{terminal}_{state}_pa = -mean_{terminal}_{state} * 1e12"]
+        lines += [f"meas tran {CONVERTER}_z_{state}_v avg v(z_{state}) from={begin} to={STOP_S:.6g}",
+                  "print " + " ".join(value_names(state)[:len(TERMINALS)])]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def difference_pct(first, second):
+    """Difference of two currents in percent of the larger, 0 under FLOOR_PA."""
+    difference = abs(first - second)
+    if difference < FLOOR_PA:
+        return 0.0
+    return difference / max(abs(first), abs(second)) * 100
+
+
+def settle(starts, vdd, vddl):
+    """starts maps each start to its values; return the figures of the settled state, or raise."""
+    if len(starts) != 2:
+        raise SettledError(f"{len(starts)} starts were run, not 2")
+    (low_start, low), (high_start, high) = starts.items()
+    figures = {}
+    spread = (0.0, "none above the floor")
+    for state in STATES:
+        for values, start in ((low, low_start), (high, high_start)):
+            currents = {terminal: values[f"{CONVERTER}_i{terminal}_{state}_pa"] for terminal in TERMINALS}
+            check_sum(currents, f"{state}, started at {start}", SettledError, SUM_FLOOR_PA, SUM_SHARE)
+
+        for terminal in TERMINALS:
+            name = f"{CONVERTER}_i{terminal}_{state}_pa"
+            difference = difference_pct(low[name], high[name])
+            if difference > AGREE_PCT:
+                raise SettledError(f"{state}: the {terminal.upper()} current settles at {low[name]:.6g} pA from "
+                                   f"{low_start} and at {high[name]:.6g} pA from {high_start}, {difference:.3g}% "
+                                   f"apart, more than {AGREE_PCT:g}%")
+            if difference > spread[0]:
+                spread = (difference, f"{terminal.upper()}, {state}")
+            figures[name] = (low[name] + high[name]) / 2
+
+        name = f"{CONVERTER}_z_{state}_v"
+        if abs(low[name] - high[name]) > Z_AGREE_V:
+            raise SettledError(f"{state}: Z settles at {low[name]:.6g} V from {low_start} and at "
+                               f"{high[name]:.6g} V from {high_start}, more than {Z_AGREE_V * 1000:g} mV apart")
+        figures[name] = (low[name] + high[name]) / 2
+
+    for state in STATES:
+        supply, _ = state_levels(state, vddl)
+        power = (vdd * figures[f"{CONVERTER}_ivdd_{state}_pa"]
+                 + supply * figures[f"{CONVERTER}_ivddl_{state}_pa"])
+        figures[f"{CONVERTER}_power_{state}_pw"] = power
+    figures[f"{CONVERTER}_iref_top_na"] = figures[f"{CONVERTER}_ivdd_alow_top_pa"] / 1000
+    figures["start_spread_pct"] = spread[0]
+    return figures, spread[1]
+
+
+def environment(name):
+    if name not in os.environ:
+        raise SettledError(f"{name} must be set, as signoff sets it for a command bench")
+    return os.environ[name]
+
+
+def number(name):
+    word = environment(name)
+    try:
+        return float(word)
+    except ValueError:
+        raise SettledError(f"{name} is {word!r}, not a number") from None
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    vdd, vddl = number("SIGNOFF_VDD"), number("SIGNOFF_VDDL")
+    if not netlist.is_file():
+        raise SettledError(f"{netlist} is missing")
+    nets = internal_nets(netlist.read_text(errors="replace"))
+
+    names = [name for state in STATES for name in value_names(state)]
+    starts = {}
+    for start, level in (("VSS", 0.0), ("VDD", vdd)):
+        run = folder / f"start_{start.lower()}"
+        run.mkdir(exist_ok=True)
+        (run / ".spiceinit").write_text(ngspice_batch.spiceinit_text(SettledError))
+        (run / DECK_FILE).write_text(deck(header, netlist, nets, vdd, vddl, level))
+        log = ngspice_batch.run(run, DECK_FILE, SettledError)
+        check_log(log, run / ngspice_batch.LOG_FILE, SettledError)
+        starts[start] = read_values(run / ngspice_batch.LOG_FILE, names, SettledError)
+
+    figures, widest = settle(starts, vdd, vddl)
+    print(f"{len(nets)} internal nets started at VSS and at VDD: {' '.join(nets)}")
+    print(f"widest difference between the starts: {widest}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ReadingError as error:
+        sys.exit(f"settled: {error}")

@@ -1,0 +1,330 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import bench_post
+import settled
+import test_static
+from bench_post import ANY_FIGURE, with_value
+from readings import ReadingError, read_values
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "settled"
+BENCH = ROOT / "benches" / "settled.py"
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
+VDD = 1.2
+VDDL = 0.21
+STATES = ["alow", "ahigh", "alow_top", "ahigh_top", "absent"]
+TERMINALS = ["vdd", "vddl", "a", "vss"]
+
+
+# internal nets
+
+NETLIST = """* a cell ahead of the converter, which is not read
+.subckt cordial_tap A B
+L1 A B 1n
+.ends
+
+.SUBCKT cordial_lcmlc_x1 a z vdd vddl vss
+* devices of the kit are subcircuits, the rest are elements
+XMP1 Mid A VDD VDD sg13_lv_pmos w=0.30u l=0.13u m=1
+MN1 mid A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+R1 mid Z 1k
+C1 G VDD 1f
+C2 n1 0 1f
+D1 G VSS dantenna
+X2 G n1 VDDL VSS inner
+.ENDS
+"""
+
+
+def test_internal_nets_leave_out_ports_and_ground():
+    assert settled.internal_nets(NETLIST) == ["g", "mid", "n1"]
+
+
+def test_internal_nets_of_the_schematic():
+    schematic = (ROOT / "cells" / "cordial_lcmlc_x1.cdl").read_text()
+    assert settled.internal_nets(schematic) == ["an", "b", "bn", "n1", "n2", "n3", "n4"]
+
+
+@pytest.mark.parametrize("change, message", [
+    pytest.param(lambda text: text.replace("R1 mid Z 1k", "L1 mid Z 1n"),
+                 "line 10: L1 is no element that this bench reads", id="unknown_element"),
+    pytest.param(lambda text: text.replace("l=0.13u m=1\n", "l=0.13u\n+ m=1\n"),
+                 "line 9: continued lines are not read", id="continued"),
+    pytest.param(lambda text: text.replace("l=0.13u m=1\n", "l=0.13u\n+m=1\n"), "line 9: +m=1",
+                 id="continued_unspaced"),
+    pytest.param(lambda text: text.replace("cordial_lcmlc_x1", "cordial_lcmlc_x2"),
+                 "no .subckt cordial_lcmlc_x1 ... .ends", id="no_subckt"),
+    pytest.param(lambda text: text.replace(".ENDS\n", ""), "no .subckt cordial_lcmlc_x1 ... .ends", id="no_ends"),
+    pytest.param(lambda text: text.replace("a z vdd vddl vss", "a z vdd vss vddl"),
+                 "line 6: cordial_lcmlc_x1 has the ports a z vdd vss vddl, not A Z VDD VDDL VSS",
+                 id="ports_swapped"),
+    pytest.param(lambda text: text.replace("a z vdd vddl vss", "a z vdd vddl vss sub"),
+                 "has the ports a z vdd vddl vss sub", id="extra_port"),
+    pytest.param(lambda text: text.replace("MN1 mid A VSS VSS", "MN1 mid A"),
+                 "line 9: cannot read the nodes of MN1", id="short_device"),
+    pytest.param(lambda text: text.replace("C2 n1 0 1f", "C2 n1"),
+                 "line 12: cannot read the nodes of C2", id="short_element"),
+])
+def test_netlist_that_cannot_be_read_fails(change, message):
+    with pytest.raises(settled.SettledError, match=re.escape(message)):
+        settled.internal_nets(change(NETLIST))
+
+
+# figures from both starts
+
+# made-up currents in pA into the cell; VSS takes the rest, so that each state sums to zero
+CURRENTS = {
+    "alow": {"vdd": 59492.1, "vddl": 26.8, "a": -4.3},
+    "ahigh": {"vdd": 265.1, "vddl": 31.7, "a": -0.72},
+    "alow_top": {"vdd": 3477070.0, "vddl": 33.5, "a": -4.1},
+    "ahigh_top": {"vdd": 259.9, "vddl": 38.2, "a": 0.36},
+    "absent": {"vdd": 175.8, "vddl": -0.15, "a": -5.0},
+}
+LEVELS = {"alow": 0.0, "ahigh": 1.2, "alow_top": 0.0, "ahigh_top": 1.2, "absent": 0.0}
+
+
+def start(changes=()):
+    """One start's values, with (state, terminal or 'z', value) changes; VSS is moved to keep the sum."""
+    values = {}
+    for state, currents in CURRENTS.items():
+        currents = dict(currents)
+        z = LEVELS[state]
+        for changed, terminal, value in changes:
+            if changed == state and terminal == "z":
+                z = value
+            elif changed == state:
+                currents[terminal] = value
+        if "vss" not in currents:
+            currents["vss"] = -sum(currents.values())
+        for terminal, value in currents.items():
+            values[f"lcmlc_x1_i{terminal}_{state}_pa"] = value
+        values[f"lcmlc_x1_z_{state}_v"] = z
+    return values
+
+
+def settle(low=(), high=()):
+    return settled.settle({"VSS": start(low), "VDD": start(high)}, VDD, VDDL)
+
+
+def test_agreeing_starts_give_their_mean():
+    figures, widest = settle(low=[("alow", "vdd", 59492.06)], high=[("alow", "vdd", 59492.14)])
+    assert widest == "none above the floor"
+    assert figures["start_spread_pct"] == 0
+    assert figures["lcmlc_x1_ivdd_alow_pa"] == pytest.approx(59492.1)
+    assert figures["lcmlc_x1_ivss_alow_pa"] == pytest.approx(-59514.6)
+    assert figures["lcmlc_x1_z_ahigh_v"] == 1.2
+    names = {f"lcmlc_x1_{kind}_{state}_{unit}" for state in STATES
+             for kind, unit in [(f"i{terminal}", "pa") for terminal in TERMINALS] + [("z", "v"), ("power", "pw")]}
+    assert set(figures) == names | {"lcmlc_x1_iref_top_na", "start_spread_pct"}
+
+
+def test_power_and_reference_current_by_hand():
+    figures, _ = settle()
+    assert figures["lcmlc_x1_power_alow_pw"] == pytest.approx(1.2 * 59492.1 + 0.21 * 26.8)
+    assert figures["lcmlc_x1_power_ahigh_pw"] == pytest.approx(1.2 * 265.1 + 0.21 * 31.7)
+    assert figures["lcmlc_x1_power_alow_top_pw"] == pytest.approx(1.2 * 3477070.0 + 0.41 * 33.5)
+    assert figures["lcmlc_x1_power_ahigh_top_pw"] == pytest.approx(1.2 * 259.9 + 0.41 * 38.2)
+    assert figures["lcmlc_x1_power_absent_pw"] == pytest.approx(1.2 * 175.8)
+    assert figures["lcmlc_x1_iref_top_na"] == pytest.approx(3477.07)
+
+
+# 1000 pA against 1009.9 pA is 0.98% of the larger, against 1010.2 pA 1.01%
+@pytest.mark.parametrize("larger_on", ["VSS", "VDD"])
+@pytest.mark.parametrize("larger, agree", [(1009.9, True), (1010.2, False)])
+def test_current_either_side_of_one_percent(larger_on, larger, agree):
+    changes = {"VSS": [("ahigh", "vdd", 1000.0)], "VDD": [("ahigh", "vdd", 1000.0)]}
+    changes[larger_on] = [("ahigh", "vdd", larger)]
+    if agree:
+        figures, widest = settle(changes["VSS"], changes["VDD"])
+        assert widest == "VDD, ahigh"
+        assert figures["start_spread_pct"] == pytest.approx((larger - 1000) / larger * 100)
+    else:
+        with pytest.raises(settled.SettledError, match=r"ahigh: the VDD current settles at .* 1\.01% apart"):
+            settle(changes["VSS"], changes["VDD"])
+
+
+# a difference under 0.1 pA counts as none, one over it is taken in percent of the larger
+@pytest.mark.parametrize("larger_on", ["VSS", "VDD"])
+@pytest.mark.parametrize("larger, agree", [(1.09, True), (1.11, False)])
+def test_current_either_side_of_the_floor(larger_on, larger, agree):
+    changes = {"VSS": [("alow_top", "vddl", 1.0)], "VDD": [("alow_top", "vddl", 1.0)]}
+    changes[larger_on] = [("alow_top", "vddl", larger)]
+    if agree:
+        figures, widest = settle(changes["VSS"], changes["VDD"])
+        assert figures["start_spread_pct"] == 0
+        assert widest == "none above the floor"
+    else:
+        with pytest.raises(settled.SettledError, match=r"alow_top: the VDDL current settles at .* 9\.91% apart"):
+            settle(changes["VSS"], changes["VDD"])
+
+
+@pytest.mark.parametrize("higher_on", ["VSS", "VDD"])
+@pytest.mark.parametrize("higher, agree", [(1.2009, True), (1.2011, False)])
+def test_z_either_side_of_one_millivolt(higher_on, higher, agree):
+    changes = {"VSS": [], "VDD": []}
+    changes[higher_on] = [("ahigh_top", "z", higher)]
+    if agree:
+        figures, _ = settle(changes["VSS"], changes["VDD"])
+        assert figures["lcmlc_x1_z_ahigh_top_v"] == pytest.approx((1.2 + higher) / 2)
+    else:
+        with pytest.raises(settled.SettledError, match="ahigh_top: Z settles at .* more than 1 mV apart"):
+            settle(changes["VSS"], changes["VDD"])
+
+
+# 1000 pA against 1005 pA is 0.4975% apart, against 1008 pA 0.7937%
+@pytest.mark.parametrize("alow, ahigh_top, widest", [
+    (1005.0, 1008.0, "VDDL, ahigh_top"),
+    (1008.0, 1005.0, "VDD, alow"),
+])
+def test_spread_is_the_widest_difference(alow, ahigh_top, widest):
+    figures, found = settle(low=[("alow", "vdd", 1000.0), ("ahigh_top", "vddl", 1000.0)],
+                            high=[("alow", "vdd", alow), ("ahigh_top", "vddl", ahigh_top)])
+    assert found == widest
+    assert figures["start_spread_pct"] == pytest.approx(8 / 1008 * 100)
+
+
+@pytest.mark.parametrize("off_on", ["VSS", "VDD"])
+def test_state_whose_currents_do_not_sum_to_zero_fails(off_on):
+    changes = {"VSS": [], "VDD": []}
+    changes[off_on] = [("ahigh", "vss", -296.08 - 30.0)]
+    with pytest.raises(settled.SettledError, match=f"ahigh, started at {off_on}: the currents into the cell"):
+        settle(changes["VSS"], changes["VDD"])
+
+
+def test_one_start_fails():
+    with pytest.raises(settled.SettledError, match="1 starts were run, not 2"):
+        settled.settle({"VSS": start()}, VDD, VDDL)
+
+
+# the bench on a recorded log, with ngspice replaced by a script that prints it
+
+def recorded(changes=()):
+    text = (CASES / "start_log.txt").read_text()
+    for name, word in changes:
+        text = with_value(text, name, word)
+    return text
+
+
+def run_on_logs(tmp_path, low, high):
+    """Run the bench with an ngspice on PATH that prints low in the VSS start and high in the VDD start."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for folder, text in (("start_vss", low), ("start_vdd", high)):
+        (tools / f"{folder}.log").write_text(text)
+    ngspice = tools / "ngspice"
+    ngspice.write_text(f'#!/bin/sh\nexec cat "{tools}/$(basename "$PWD").log"\n')
+    ngspice.chmod(0o755)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "header.spice").write_text(".temp 27\n")
+    environment = os.environ | {"PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(run),
+                                "SIGNOFF_HEADER": str(run / "header.spice"),
+                                "SIGNOFF_NETLIST": str(CASES / "leaky_gate.spice"),
+                                "SIGNOFF_VDD": str(VDD), "SIGNOFF_VDDL": str(VDDL)}
+    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_recorded_log_gives_its_figures(tmp_path):
+    result = run_on_logs(tmp_path, recorded(), recorded())
+    assert result.returncode == 0, result.stderr
+    found = dict(FIGURE.findall(result.stdout))
+    assert found["lcmlc_x1_ivdd_alow_pa"] == "5.52948e+06"
+    assert found["lcmlc_x1_ia_ahigh_pa"] == "-1.75446"
+    assert found["lcmlc_x1_z_alow_top_v"] == "1.16765"
+    assert found["start_spread_pct"] == "0"
+    assert "1 internal nets started at VSS and at VDD: g" in result.stdout
+    assert "v(xalow.g)=1.2" in (tmp_path / "run" / "start_vdd" / "settled.sp").read_text()
+
+
+@pytest.mark.parametrize("low, high, message", [
+    pytest.param(recorded(), recorded([("lcmlc_x1_ia_ahigh_pa", "-1.75.446e+00")]),
+                 "lcmlc_x1_ia_ahigh_pa is not a number", id="garbled"),
+    pytest.param(recorded([("lcmlc_x1_ivdd_absent_pa", "nan")]), recorded(),
+                 "lcmlc_x1_ivdd_absent_pa is not finite", id="nan"),
+    pytest.param(re.sub(r"(?m)^lcmlc_x1_ivss_alow_top_pa = .*\n", "", recorded()), recorded(),
+                 "no line 'lcmlc_x1_ivss_alow_top_pa = number'", id="no_line"),
+    pytest.param(recorded(), bench_post.with_fallback(recorded()),
+                 "source stepping failed / Note: Transient op started", id="fallback"),
+    pytest.param(recorded(), recorded([("lcmlc_x1_ivdd_ahigh_pa", "5.4e+06"), ("lcmlc_x1_ivss_ahigh_pa", "-5.4e+06")]),
+                 "ahigh: the VDD current settles at", id="starts_apart"),
+])
+def test_bad_start_prints_no_figure(tmp_path, low, high, message):
+    result = run_on_logs(tmp_path, low, high)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not ANY_FIGURE.search(result.stdout)
+
+
+def test_garbled_log_is_refused_by_its_reader(tmp_path):
+    path = tmp_path / "ngspice.log"
+    path.write_text(recorded([("lcmlc_x1_ivss_ahigh_top_pa", "-4.94.203e+06")]))
+    names = [name for state in settled.STATES for name in settled.value_names(state)]
+    with pytest.raises(ReadingError, match="lcmlc_x1_ivss_ahigh_top_pa is not a number"):
+        read_values(path, names, settled.SettledError)
+
+
+# the bench on stand-ins of the kit's devices at tt and 27 C
+
+def run_bench(folder, netlist):
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
+    (folder / "header.spice").write_text(f".lib {models} mos_tt\n.temp 27\n.param vdd=1.2\n.param vddl=0.21\n")
+    shutil.copy(CASES / netlist, folder)
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                                "SIGNOFF_NETLIST": str(folder / netlist),
+                                "SIGNOFF_VDD": str(VDD), "SIGNOFF_VDDL": str(VDDL)}
+    result = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment, capture_output=True, text=True)
+    return result, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+@pytest.fixture(scope="module")
+def leaky_gate(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("leaky_gate"), "leaky_gate.spice")
+
+
+# G reaches the rest of the cell through capacitors alone, so its charge is kept from either start
+def test_node_without_dc_path_gives_starts_apart(tmp_path):
+    result, figures = run_bench(tmp_path, "no_dc_path.spice")
+    assert result.returncode != 0, result.stdout
+    assert "apart" in result.stderr
+    assert not figures
+
+
+# G on the gate of a pull-down of Z, held by gate tunnelling alone
+def test_leaky_gate_settles_alike_from_both_starts(leaky_gate):
+    result, figures = leaky_gate
+    assert result.returncode == 0, result.stderr
+    assert "1 internal nets started at VSS and at VDD: g" in result.stdout
+    assert figures["start_spread_pct"] < 0.01
+
+
+def test_leaky_gate_power_by_hand(leaky_gate):
+    result, figures = leaky_gate
+    assert result.returncode == 0, result.stderr
+    hand = VDD * figures["lcmlc_x1_ivdd_ahigh_pa"] + VDDL * figures["lcmlc_x1_ivddl_ahigh_pa"]
+    assert figures["lcmlc_x1_power_ahigh_pw"] == pytest.approx(hand, rel=1e-5)
+    assert figures["lcmlc_x1_iref_top_na"] == pytest.approx(figures["lcmlc_x1_ivdd_alow_top_pa"] / 1000, rel=1e-5)
+
+
+# the operating point of benches/static.sp, where gate tunnelling gives G a DC path, as a second method
+def test_leaky_gate_matches_the_static_operating_point(leaky_gate, tmp_path):
+    result, figures = leaky_gate
+    assert result.returncode == 0, result.stderr
+    models = test_static.kit_models(tmp_path)
+    shutil.copy(CASES / "leaky_gate.spice", tmp_path)
+    static = test_static.run_bench(tmp_path, f".lib {models} mos_tt\n.temp 27\n.param vdd=1.2 vddl=0.21\n"
+                                             ".include leaky_gate.spice\n")
+    for state in ["alow", "ahigh", "alow_top", "ahigh_top"]:
+        name = f"lcmlc_x1_ivdd_{state}_pa"
+        settled_pa, point_pa = figures[name], static[name]
+        assert abs(settled_pa - point_pa) <= max(0.01 * max(abs(settled_pa), abs(point_pa)), 0.1), name

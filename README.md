@@ -81,7 +81,7 @@ klayout.db stands in for PDKMaster in these places:
 | cells/ | CDL schematics, written from the architecture |
 | layout/ | row template, cell generators and the LEF writer |
 | char/ | the characteriser, Liberty and Verilog writers, the width sweep and the sizing trade of the sizing study |
-| benches/ | ngspice decks of the sign-off benches and their post scripts |
+| benches/ | ngspice decks of the sign-off benches, their post scripts, the settled bench and the convergence check |
 | lef/, lib/, verilog/ | committed views, each generated and marked so in its first line |
 | block/ | the counter block: RTL, ORFS configuration, floorplan and grid scripts, the VDDL net check and the gate-level testbench |
 | signoff/ | sign-off configuration, locked limits, pending list |
