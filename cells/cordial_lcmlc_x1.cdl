@@ -11,7 +11,7 @@ MN0 AN A VSS VSS sg13_lv_nmos w=0.30u l=0.39u m=1
 
 * pull-down pair
 MN1 B AN VSS VSS sg13_lv_nmos w=0.30u l=0.39u m=2
-MN2 BN A VSS VSS sg13_lv_nmos w=0.30u l=0.26u m=2
+MN2 BN A VSS VSS sg13_lv_nmos w=0.30u l=0.28u m=2
 
 * low-voltage cascode current mirror
 MP1 N1 B VDD VDD sg13_lv_pmos w=0.30u l=0.49u m=1

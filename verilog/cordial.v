@@ -35,7 +35,7 @@ module cordial_lcmlc_x1 (
 );
     assign Z = A;
     specify
-        (A +=> Z) = (174.4, 230.9);
+        (A +=> Z) = (200.8, 286.5);
     endspecify
 endmodule
 `endcelldefine
