@@ -61,7 +61,7 @@ finding, unless the case says that it was measured on this design.
        ``signoff/pending`` lists.
    * - DR4
      - Measured on this design, the rows on the A-low current at the corner's ``vddl`` cannot see
-       the cascode gates left open. Settled, that current falls from 59.5 nA to 42.6 nA at
+       the cascode gates left open. Settled, that current falls from 44.3 nA to 32.5 nA at
        tt_27C and from 339 nA to 44.2 nA at ss_m40C, inside the bounds of iref_min and iref_max.
        With the gates tied to VSS the A-low currents do not move at all.
      - blocker
@@ -165,10 +165,10 @@ finding, unless the case says that it was measured on this design.
        (the aim at tt_27C included), and the swing benches run over the same samples
      - the lowest-VDDL bench and the swing benches over the seeded samples, row
        vddl_min_typical and the swing rows
-     - Partly met. The recorded values are those over the samples, and the swing rows over the
-       samples are met at both CI corners in every CI run (see Lowest VDDL in the
-       specification). The aim at tt_27C is missed over the samples (row
-       vddl_aim_high_samples), as ``signoff/pending`` lists.
+     - Met. The recorded values are those over the samples, and the swing rows over the samples
+       are met at both CI corners in every CI run. With MN2 at L = 0.28 um the aim of 0.20 V at
+       tt_27C is met over the samples and is the recorded value there (see Lowest VDDL and
+       Input inverter and MN2 in the specification).
    * - R2-2
      - Each Liberty holds one VDDL per corner, but the characterised span reaches well above it,
        where the falling delay is much shorter and the A-low leakage much higher than the tables

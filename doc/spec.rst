@@ -205,27 +205,27 @@ cells:
      - VDDL
      - VDDL - Y
    * - tt_27C
-     - 0.21 V
-     - -0.375 mV
+     - 0.20 V
+     - -0.520 mV
    * - ss_m40C
      - 0.40 V
-     - 0.0037 mV
+     - 0.0049 mV
 
 At tt_27C the gates of the converter's cascodes MP1C and MP2C, whose channels sit near 1 V, leak
 about 0.9 pA into A, which lifts Y above VDDL until MP1 carries the current back. The figure is
 therefore negative there, and the bench lists it in ``as_printed``. At ss_m40C that leakage is
-about 10 fA, and Y settles 3.7 uV below VDDL. MP1 conducts about 2 nS near VDDL at tt_27C, so
-the 5 mV limit would take a load of about 10 pA. The [[cell]] entry of the sign-off
-configuration states Y's 1 as ``vddl - 0.005``, the same 5 mV. With no load, Y sits 18 uV below
-VDDL at tt_27C and 5 uV below it at ss_m40C.
+about 10 fA, and Y settles 4.9 uV below VDDL. MP1 conducts about 1.7 nS near VDDL at tt_27C, so
+the 5 mV limit would take a load of about 8 pA. The [[cell]] entry of the sign-off
+configuration states Y's 1 as ``vddl - 0.005``, the same 5 mV. With no load, Y sits 23 uV below
+VDDL at tt_27C and 5 uV below it at ss_m40C (``char/characterise_tie.py``).
 
 The figure was compared once with a second simulation in ``tests/test_tie.py``. On the schematics
-at tt_27C and VDDL = 0.21 V, the bench gives -0.4457 mV. The converter alone with A held at VDDL
-pushes 0.897 pA into A, and the tie alone with that current fed into Y gives -0.4402 mV. Stand-in
+at tt_27C and VDDL = 0.21 V, the bench gives -0.4386 mV. The converter alone with A held at VDDL
+pushes 0.896 pA into A, and the tie alone with that current fed into Y gives -0.4398 mV. Stand-in
 cells of a 2 Mohm pull-up and a current source give I x R with either sign of the current.
 
 The Liberty gives the cell its area, the pg pins, pin Y with function "1" and related_power_pin
-VDDL, and the leakage of the cell with Y open (9.38 pW at tt_27C and 1.46 pW at ss_m40C, from
+VDDL, and the leakage of the cell with Y open (9.37 pW at tt_27C and 1.46 pW at ss_m40C, from
 ``char/characterise_tie.py``). It is dont_use and dont_touch, because the floorplan script places
 it beside the converter input that it holds, and a 1 at VDDL must never tie a VDD input. In the
 sign-off run of this specification, signoff's drc, abutment, lvs, pex, lef and original checks
@@ -267,7 +267,7 @@ sizing study below.
      - Metal2 track
 
 The cell is 23 sites (11.04 um) wide. In the lower half, one NMOS strip holds MN2 and MN1 from
-x = 0.20 to 3.32. The VDDL island runs from x = 4.73 to 7.62 and from y = 0.39 to 1.51 and holds
+x = 0.20 to 3.36. The VDDL island runs from x = 4.73 to 7.62 and from y = 0.39 to 1.51 and holds
 MP0 with its first AN column facing MN1, and an n+ tie that drops a Via1 onto the VDDL track.
 MN0 and the output NMOS follow to the right. In the upper half, the mirror and its cascodes sit
 in the left VDD NWell and the output PMOS in the right one, on the same gates as the output NMOS,
@@ -372,7 +372,7 @@ Sizes
      - 0.50 x 3
      - 0.13
      - 3
-     - MP0 charges AN from VDDL and sets the lowest VDDL. A PMOS is strongest at the minimum
+     - MP0 charges AN from VDDL after a falling edge of A. A PMOS is strongest at the minimum
        length, the island's height allows 0.50 um, and a fourth finger would need a 24th site.
    * - MN0
      - 0.30 x 1
@@ -389,11 +389,11 @@ Sizes
        more than MN2, which holds BN high.
    * - MN2
      - 0.30 x 2
-     - 0.26
+     - 0.28
      - 2
-     - Pulls BN down against the mirror. At 0.26 um it carries about half the current of MN1 at
-       the same gate voltage. With MN2 at 0.39 um like MN1, 2 of the 30 samples of the
-       power-down row read Z = 1.2 V with VDDL absent.
+     - Pulls BN down after a rising edge of A and sets the lowest VDDL over mismatch (see Input
+       inverter and MN2). Longer or wider than this, it outleaks the mirrored MN1 with VDDL
+       absent in some samples of the power-down row.
    * - MP1
      - 0.30
      - 0.49
@@ -428,54 +428,125 @@ through the mirror after a falling edge of A. ``char/sizing_trade.py`` resizes M
 the schematic (never the file itself), and at each corner's ``vddl`` measures the reference
 current from the operating point with A held low and the delays of Z at 1 MHz with 1 ns edges and
 100 fF, judged in the last of four periods. These are schematic runs without wiring. The data are
-in ``doc/data/sizing_trade.csv``. The last run made 132 ngspice runs in about 2 minutes on 8
-cores.
+in ``doc/data/sizing_trade.csv``. The last run made 132 ngspice runs in about 6 minutes on 8
+cores, beside other runs.
 
 .. list-table:: MN1 against the reference current and the falling delay (A falling to Z falling)
    :header-rows: 1
 
    * - MN1
-     - tt_27C, 0.21 V: current
+     - tt_27C, 0.20 V: current
      - falling delay
      - ss_m40C, 0.40 V: current
      - falling delay
    * - 0.30 x 2, L = 0.26
-     - 28.7 nA
-     - 223 ns
+     - 21.4 nA
+     - 278 ns
      - 133 nA
      - 197 ns
    * - 0.30 x 2, L = 0.39 (chosen)
-     - 59.5 nA
-     - 188 ns
+     - 44.3 nA
+     - 233 ns
      - 339 nA
      - 182 ns
    * - 0.30 x 2, L = 0.52
-     - 79.3 nA
-     - 181 ns
+     - 59.3 nA
+     - 224 ns
      - 475 nA
      - 180 ns
    * - 0.60 x 2, L = 0.39
-     - 115 nA
-     - 207 ns
+     - 85.6 nA
+     - 254 ns
      - 839 nA
      - 218 ns
    * - least that gives full swing
-     - 7.82 nA
-     - 347 ns
+     - 9.14 nA
+     - 344 ns
      - 11.5 nA
      - 352 ns
 
-The falling delay is shortest at about 0.75 times the chosen drive at tt_27C and 0.4 times at
-ss_m40C, and it grows again above that, because MN1's gate loads AN, which MP0 charges from VDDL.
-The chosen MN1 draws 7.6 times the least current at tt_27C and 30 times at ss_m40C, so the
-reference current is not what limits the lowest VDDL; the input inverter is. A smaller MN1 would
-save static power at ss_m40C, but MN1 must also leak more than MN2 with VDDL absent, which a
-shorter or narrower MN1 gives up. The least current found here
-is the lower bound of the project's rows iref_min_tt (8 nA) and iref_min_ss (12 nA). Their upper
-bounds iref_max_tt (120 nA) and iref_max_ss (680 nA) are twice the chosen current, so a change of
-sizing that doubles the static power fails CI. One reference current of the study was compared
+At tt_27C the falling delay moves little across the table (224 ns to 254 ns). At ss_m40C it is
+shortest at about 0.4 times the chosen drive (163 ns at 139 nA) and grows again above that,
+because MN1's gate loads AN, which MP0 charges from VDDL. The chosen MN1 draws 4.8 times the
+least current at tt_27C and 30 times at ss_m40C, so the reference current is not what limits the
+lowest VDDL (see Input inverter and MN2). A smaller MN1 would save static power at ss_m40C, but
+MN1 must also leak more than MN2 with VDDL absent, which a shorter or narrower MN1 gives up. The
+least current found here, rounded up, is the lower bound of the project's rows iref_min_tt
+(10 nA) and iref_min_ss (12 nA). Their upper bounds iref_max_tt (90 nA) and iref_max_ss (680 nA)
+are twice the chosen current, rounded up, so a change of sizing that doubles the static power
+fails CI. One reference current of the study was compared
 with a separately written DC sweep of VDDL (105.9451 nA against 105.9459 nA, tt, 0.23 V), in
 ``tests/test_sizing_trade.py``.
+
+Input inverter and MN2
+~~~~~~~~~~~~~~~~~~~~~~
+
+At the earlier sizes (MN2 at L = 0.26 um) 3 of the 30 samples at tt_27C missed full swing after a
+rising edge of A at 0.20 V. A deck that probes sample 9 on its extracted netlist shows AN at VSS
+within 200 ns of the edge, so the input inverter has switched, while BN falls through MN2 alone
+and is still at 0.58 V 400 ns after the edge (Z at 0.13 V). Z reaches 1.17 V only about 500 ns
+after the edge. MN2, not the input inverter, limits the rising edge at the lowest VDDL.
+
+Each candidate below was drawn by the layout generator, extracted with ``make extract`` and run
+with ``signoff sim`` on the rows named, over the 30 seeded samples of the sign-off run. Z is the
+worst over the samples, with the number of failing samples in brackets.
+
+.. list-table:: Candidates, each a change from the earlier sizes
+   :header-rows: 1
+
+   * - change
+     - Z high, tt_27C, 0.20 V
+     - power-down Z, tt_27C
+     - power-down Z, ss_m40C
+   * - none (earlier sizes)
+     - 0.132 V (3)
+     - 4.28 mV
+     - 3.2 uV
+   * - MN0 W = 0.60 um
+     - 0.270 V (3)
+     - 4.39 mV
+     - 4.3 uV
+   * - MN0 L = 0.52 um
+     - 0.228 V (3)
+     - 4.34 mV
+     - 3.8 uV
+   * - MP0 two fingers
+     - 0.045 V (2), and Z low at 0.76 V in 1
+     - 68.8 mV
+     - 0.9 uV
+   * - MN2 W = 0.35 um
+     - 1.1999 V
+     - 39 uV
+     - 2.0 uV
+   * - MN2 W = 0.40 um
+     - 1.19998 V
+     - 1.41 mV
+     - 2.3 uV
+   * - MN2 W = 0.50 um
+     - 1.19999 V
+     - 0.941 V (2)
+     - 3.2 uV
+   * - MN2 L = 0.28 um (chosen)
+     - 1.1997 V
+     - 0.28 uV
+     - 1.7 uV
+   * - MN2 L = 0.30 um
+     - 1.1986 V
+     - 0.155 V (1)
+     - 1.2 uV
+   * - MN2 L = 0.39 um
+     - 1.2 V
+     - 1.20 V (1)
+     - 5.9 uV
+
+Widening or lengthening MN0 and taking a finger off MP0 leave the failing samples in place. Every stronger
+MN2 converts from 0.20 V in all 30 samples, but MN2 also sets the power-down state, where its
+leakage works against MN1's leakage copied through the mirror. The margin is narrow, and the
+reverse short-channel effect makes length the finer step. In the candidates' runs the ss_m40C
+swing rows at 0.40 V passed, and the reference current moved by under 1%. MN2 at L = 0.28 um was chosen over W = 0.35 um because it keeps BN higher with VDDL
+absent (at least 0.90 V at tt_27C over four sets of 30 seeds, against 0.66 V), and because with
+the seeds of a third set the 0.35 um width missed the 0.20 V swing in one sample while 0.28 um
+passed in all. The cell stays at 23 sites.
 
 Static current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -554,34 +625,34 @@ within 0.05% after 1 s, which sets the length of the run.
      - VDD current, fault
    * - tt_27C
      - A low
-     - 0.21 V
-     - 59.5 nA
-     - 26.8 pA
-     - 42.6 nA
+     - 0.20 V
+     - 44.3 nA
+     - 26.5 pA
+     - 32.5 nA
    * - tt_27C
      - A high
-     - 0.21 V
-     - 265 pA
-     - 31.7 pA
-     - 1400 pA
+     - 0.20 V
+     - 266 pA
+     - 31.4 pA
+     - 1403 pA
    * - tt_27C
      - A low
-     - 0.41 V
-     - 3.48 uA
-     - 33.5 pA
-     - 630 nA
+     - 0.40 V
+     - 3.08 uA
+     - 33.1 pA
+     - 625 nA
    * - tt_27C
      - A high
-     - 0.41 V
+     - 0.40 V
      - 260 pA
-     - 38.2 pA
+     - 37.8 pA
      - 1394 pA
    * - tt_27C
      - VDDL absent
      - 0 V
-     - 176 pA
+     - 184 pA
      - -0.147 pA
-     - 438 pA
+     - 519 pA
    * - ss_m40C
      - A low
      - 0.40 V
@@ -609,22 +680,22 @@ within 0.05% after 1 s, which sets the length of the run.
    * - ss_m40C
      - VDDL absent
      - 0 V
-     - 3.75 pA
+     - 3.84 pA
      - -0.021 pA
-     - 28.9 pA
+     - 29.6 pA
 
 A negative current flows out of the cell. With VDDL absent the VDDL pin carries the leakage of
 the island back into the source. The VDDL current of the fault equals that of the design within
-0.2 pA in every state. The A-low current grows 58 times over the span at tt_27C and 25 times at
+0.2 pA in every state. The A-low current grows 70 times over the span at tt_27C and 25 times at
 ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is not
 built yet.
 
 At the corner's own VDDL the reference current is limited by MN1, whose gate sees only VDDL, so
-the half-on cascode of the fault still passes most of it at tt_27C (42.6 nA against 59.5 nA). At
+the half-on cascode of the fault still passes most of it at tt_27C (32.5 nA against 44.3 nA). At
 ss_m40C it falls to 44.2 nA, still above the least current of the row iref_min_ss. The open gates
-show in the A-high static power, which the fault raises 5.2 times at tt_27C (1687 pW against
+show in the A-high static power, which the fault raises 5.2 times at tt_27C (1689 pW against
 325 pW) and 4.0 times at ss_m40C (8.26 pW against 2.05 pW), and in the A-low current at the top
-of the span, where MN1 asks for microamps that the throttled cascode cannot pass (5.5 times lower
+of the span, where MN1 asks for microamps that the throttled cascode cannot pass (4.9 times lower
 at tt_27C and 181 times lower at ss_m40C). Four project rows bound these figures, each for a
 reason of its own:
 
@@ -644,8 +715,8 @@ reason of its own:
      - twice the 2.05 pW of the chosen sizes, as for iref_max_ss, so that a change that doubles
        the static power fails CI
    * - iref_top_tt
-     - 1740 nA to 6950 nA
-     - the datasheet gives the A-low current at the top of the span (3.48 uA), which must hold
+     - 1540 nA to 6160 nA
+     - the datasheet gives the A-low current at the top of the span (3.08 uA), which must hold
        within a factor of 2, and the falling delay at the top of the span rests on it
    * - iref_top_ss
      - 4250 nA to 17000 nA
@@ -659,7 +730,7 @@ the design and in the fault copies.
 The planted fault cascode_gate_vss ties both cascode gates to VSS instead. The cascode gates see
 at most VDDL while their sources sit near 1 V, so both cascodes are fully on with the gates at A
 or at VSS. The A-low currents match those of the design to four digits at both ends of the span,
-and the A-high VDD current rises by 2.4% at tt_27C (271 pA against 265 pA) and by 4.3% at the
+and the A-high VDD current rises by 2.3% at tt_27C (272 pA against 266 pA) and by 4.2% at the
 top of the span. No static-power row can see that, and the fault stays a listed miss in
 ``signoff/pending``.
 
@@ -667,15 +738,15 @@ top of the span. No static-power row can see that, and the fault stays a listed 
 point. signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the
 locked row powerdown_z_lcmlc_x1 is judged there, and the project's row
 powerdown_z_lcmlc_x1_ss_samples judges the same figure over 30 samples at ss_m40C. In the sign-off
-run of this specification Z stays below 4.3 mV at tt_27C and 3.3 uV at ss_m40C over the samples,
-and the VDD current stays between 141 pA and 252 nA at tt_27C.
+run of this specification Z stays below 0.3 uV at tt_27C and 1.7 uV at ss_m40C over the samples,
+and the VDD current stays between 161 pA and 274 pA at tt_27C.
 
 Comparison with sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench ``benches/compare.sp`` runs cordial_lcmlc_x1 and the kit's sg13g2_buf_1 side by side
 under the paper's conditions of Section 4.1: 1 MHz, 1 ns edges, VDD at 1.2 V and the same load on
-both outputs. The converter's VDDL is the corner's ``vddl``, 0.21 V at tt_27C and 0.40 V at
+both outputs. The converter's VDDL is the corner's ``vddl``, 0.20 V at tt_27C and 0.40 V at
 ss_m40C, where the paper compares at 0.20 V. The buffer runs from VDD alone and its A swings to
 VDD. Both netlists are extracted.
 
@@ -701,10 +772,10 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - tt_27C
      - 0
      - cordial_lcmlc_x1
-     - 174
-     - 225
-     - 73.6
-     - 71.4
+     - 200
+     - 279
+     - 85.2
+     - 53.1
      - 0.325
    * - tt_27C
      - 0
@@ -717,10 +788,10 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - tt_27C
      - 100 fF
      - cordial_lcmlc_x1
-     - 194
-     - 232
-     - 122
-     - 71.4
+     - 221
+     - 286
+     - 131
+     - 53.1
      - 0.325
    * - tt_27C
      - 100 fF
@@ -733,9 +804,9 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - ss_m40C
      - 0
      - cordial_lcmlc_x1
-     - 31.2
+     - 25.5
      - 239
-     - -28.2
+     - -28.4
      - 407
      - 0.00205
    * - ss_m40C
@@ -749,8 +820,8 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - ss_m40C
      - 100 fF
      - cordial_lcmlc_x1
-     - 47.1
-     - 242
+     - 39.4
+     - 241
      - 42.7
      - 407
      - 0.00205
@@ -763,16 +834,15 @@ the same command at ss_m40C. Each corner takes about 10 s.
      - 0.00704
      - 0.00412
 
-The converter is 80 to 1400 times slower than the buffer. Its delay is set by the internal node
-BN, which crosses VDD/2 161 ns after a rising edge of A and 226 ns after a falling edge at tt_27C
-with no load, so 100 fF adds only 20 ns to the rising delay. Its A-low static power is the
-reference current of MN1, 640 times the buffer's at tt_27C. With A high it draws 0.325 nW at
-tt_27C, close to the paper's 0.412 nW.
+The converter is 70 to 1800 times slower than the buffer. Its delay is set by the slow internal
+node BN rather than by the output stage, so 100 fF adds only 21 ns to the rising delay at tt_27C.
+Its A-low static power is the reference current of MN1, 470 times the buffer's at tt_27C. With A
+high it draws 0.325 nW at tt_27C, below the paper's 0.412 nW (row static_power_ahigh_tt).
 
 The converter's energy at ss_m40C with no load is negative. After a falling edge of A, MP0 takes
 well over 100 ns to charge AN from 0.40 V at -40 C, and MN1 draws its reference current only
-then. The A-low half period therefore draws 113 fC from VDD, where the operating point gives
-170 fC, and the static share that the definition subtracts is larger than the static energy drawn.
+then. The A-low half period therefore draws less charge from VDD than the operating point gives,
+and the static share that the definition subtracts is larger than the static energy drawn.
 
 The energy per transition was compared once with a hand calculation in ``tests/test_compare.py``.
 Stand-in cells of ideal switches, capacitors and supply currents that follow A run through the
@@ -837,11 +907,11 @@ counts through the wrap, resets during a count and reads vddl_present, and fails
 The planted case vddl_port_swap moves the input of lc_d1 from d[1] to d[0] in a copy of the
 netlist, and the simulation must fail on it.
 
-In the run of this specification the block has 263 instances: 52 kit logic cells with 8
-flip-flops, 17 CORDIAL cells and 194 kit fill cells. The core is 96 um by 18.9 um, 62% used by
-1132 um2 of cells, in a die of 105.6 um by 26.46 um. The flow took 53 s on 8 cores and 58 s with
-NUM_CORES = 2 on an idle machine. signoff's routed check passes with no DRC violation and 596
-devices matched in LVS.
+In the run of this specification the block has 262 instances: 55 kit logic cells with 8
+flip-flops, 17 CORDIAL cells and 190 kit fill cells. The core is 96 um by 18.9 um, 64% used by
+1154 um2 of cells, in a die of 105.6 um by 26.46 um. The flow took 80 s on 8 cores, with other
+runs on the machine. signoff's routed check passes with no DRC violation and 608 devices matched
+in LVS.
 
 Corners
 -------
@@ -858,7 +928,7 @@ Corners
    * - tt_27C
      - tt
      - 1.20 V
-     - 0.21 V
+     - 0.20 V
      - 27 C
      - CI
    * - ss_m40C
@@ -904,8 +974,8 @@ every value passes down to the bottom, or when a grid value is missing, repeated
 The bench feeds the locked row vddl_min_typical. A search over mismatch samples at each grid
 value would cost the scan thirty times over, so the value over the samples is found with the
 swing bench instead, which reads the same two levels of Z at one VDDL:
-``signoff sim signoff/cordial.toml swing --corner tt_27C --samples 30 --at vddl=0.21 --at
-cload=100f``, at each value of the grid near the nominal limit.
+``signoff sim signoff/cordial.toml swing --corner tt_27C --samples 30 --at vddl=0.20 --at
+cload=0,100f``, at each value of the grid near the nominal limit.
 
 .. list-table:: Lowest VDDL of cordial_lcmlc_x1
    :header-rows: 1
@@ -920,21 +990,23 @@ cload=100f``, at each value of the grid near the nominal limit.
      - 0.19 V
      - 0.39 V
    * - extracted, 30 seeded mismatch samples (recorded)
-     - 0.21 V
+     - 0.20 V
      - 0.40 V
 
-One grid step below the recorded values, 3 of the 30 samples fail at tt_27C (0.20 V) and 1 at
+One grid step below the recorded values, 8 of the 30 samples fail at tt_27C (0.19 V) and 1 at
 ss_m40C (0.39 V). The values were found on the layout of this specification's sizes with ``make
-extract`` and the commands above. The nominal scan takes under a minute per corner on one thread
-and the 30 samples about 15 s on 8 cores.
+extract`` and the commands above, and the schematic values with ``--schematic``. The recorded
+value of tt_27C moved down from 0.21 V with the change of MN2 (see Input inverter and MN2). The
+nominal scan takes under a minute per corner on one thread and the 30 samples about a minute on
+4 cores.
 
 The project's rows swing_low_lcmlc_x1_samples and swing_high_lcmlc_x1_samples hold the swing over
 the 30 samples at the corner's ``vddl``. signoff draws the samples of a row that names no corners
 at tt_27C alone, so swing_low_lcmlc_x1_ss_samples and swing_high_lcmlc_x1_ss_samples hold the same
 swing over 30 samples at ss_m40C. vddl_aim_low_samples and vddl_aim_high_samples judge the 0.20 V
-aim at tt_27C over the same samples. In the sign-off run of this specification the swing rows are
-met over the samples at both corners, and the aim is met on the nominal netlist and missed over
-the samples by one step, as above, which signoff/pending records.
+aim at tt_27C over the same samples. Now that the recorded value of tt_27C is the aim, they run at
+the same VDDL as the swing rows. In the sign-off run of this specification the swing rows and the
+aim are met over the samples at both corners.
 
 The bench was compared once with a separately written deck that drives A with a piecewise-linear
 source and takes a ten times finer step, at tt_27C and 0.20 V on the schematic. The levels of Z
@@ -976,8 +1048,8 @@ draws in the first part of a falling run, fall_power comes out negative there, a
 comparison bench. Leakage is taken in both input states and the input capacitance of A is the
 charge drawn over its swing with VDDL applied.
 
-In the run of this specification the characterisation took 102 ngspice runs at tt_27C and 116 at
-ss_m40C, where the settling step needed a second round, in about 11 s on 8 cores and 34 s on 2.
+In the run of this specification the characterisation took 116 ngspice runs at each corner, where
+the settling step needed a second round, in about 26 s on 8 cores.
 signoff's arcs check re-simulates one point of every table and the capacitance, leakage and
 energy, and all 18 items agree at both corners, the delays within four digits.
 
@@ -985,20 +1057,20 @@ energy, and all 18 items agree at both corners, the delays within four digits.
    :header-rows: 1
 
    * - figure
-     - tt_27C, 0.21 V
+     - tt_27C, 0.20 V
      - ss_m40C, 0.40 V
    * - capacitance of A
-     - 9.17 fF
-     - 7.50 fF
+     - 9.38 fF
+     - 7.54 fF
    * - leakage, A high
      - 325 pW
      - 2.05 pW
    * - leakage, A low
-     - 71.4 nW
+     - 53.1 nW
      - 407 nW
 
 The Verilog model's specify block takes each arc's delay at the first transition and the first
-load of its table, (A +=> Z) = (174.4, 230.9) ns from the tt_27C Liberty.
+load of its table, (A +=> Z) = (200.8, 286.5) ns from the tt_27C Liberty.
 
 VDDL presence flag
 ------------------
