@@ -118,9 +118,10 @@ finding, unless the case says that it was measured on this design.
        mismatch samples, and row powerdown_z_lcmlc_x1
      - Partly met. The sizes are chosen for it (see Sizes in the specification). Row
        powerdown_z_lcmlc_x1 is met over the samples at tt_27C and the project's row
-       powerdown_z_lcmlc_x1_ss_samples at ss_m40C (see Static current and power-down). The
-       ramping bench and the switching level of vddl_present are not built, as
-       ``signoff/pending`` lists.
+       powerdown_z_lcmlc_x1_ss_samples at ss_m40C (see Static current and power-down). On the
+       schematic's samples the locked row is missed at the sizes chosen for the 0.20 V aim (see
+       Input inverter and MN2). That margin, the ramping bench and the switching level of
+       vddl_present are open, as ``signoff/pending`` lists.
    * - DR9
      - A tie-high with a VDDL island needs far more sites than planned once the clearances are
        met.

@@ -539,14 +539,28 @@ worst over the samples, with the number of failing samples in brackets.
      - 1.20 V (1)
      - 5.9 uV
 
-Widening or lengthening MN0 and taking a finger off MP0 leave the failing samples in place. Every stronger
-MN2 converts from 0.20 V in all 30 samples, but MN2 also sets the power-down state, where its
-leakage works against MN1's leakage copied through the mirror. The margin is narrow, and the
+Widening or lengthening MN0 and taking a finger off MP0 leave the failing samples in place. Every
+stronger MN2 converts from 0.20 V in all 30 samples, but MN2 also sets the power-down state, where
+its leakage works against MN1's leakage copied through the mirror. The margin is narrow, and the
 reverse short-channel effect makes length the finer step. In the candidates' runs the ss_m40C
-swing rows at 0.40 V passed, and the reference current moved by under 1%. MN2 at L = 0.28 um was chosen over W = 0.35 um because it keeps BN higher with VDDL
-absent (at least 0.90 V at tt_27C over four sets of 30 seeds, against 0.66 V), and because with
-the seeds of a third set the 0.35 um width missed the 0.20 V swing in one sample while 0.28 um
-passed in all. The cell stays at 23 sites.
+swing rows at 0.40 V passed, and the reference current moved by under 1%. MN2 at L = 0.28 um was
+chosen over W = 0.35 um because on the extracted netlist it keeps BN higher with VDDL absent (at
+least 0.90 V at tt_27C over four sets of 30 seeds, against 0.66 V), and because with the seeds of
+a third set the 0.35 um width missed the 0.20 V swing in one sample while 0.28 um passed in all.
+The cell stays at 23 sites.
+
+The power-down margin of the chosen sizes is not settled. A change of sizes reorders the extracted
+netlist and so draws the 30 samples anew, while the schematic keeps its device order, so that its
+samples are the same draws for every candidate. On the schematic the locked row
+powerdown_z_lcmlc_x1 is met at the earlier sizes (7.96 mV at sample 12) and missed with MN2 made
+stronger alone (0.793 V at sample 12 with L = 0.28 um, 0.715 V with W = 0.35 um), and over four
+sets of 30 seeds BN with VDDL absent at tt_27C falls to 0.515 V with L = 0.28 um against 0.637 V
+at the earlier sizes. The extracted cell that signoff judges meets the row. Lengthening MN1 to
+0.52 um with MN2 at 0.30 um met the row on the schematic (4.50 mV at sample 12) and every listed
+row on the extracted netlist, at a third more reference current and an A-high static power of
+405 pW at tt_27C, but the settled bench stops at its initial timepoint on the open-cascode fault of
+those sizes at ss_m40C, so those sizes are not taken yet. ``signoff/pending`` lists the margin
+(review/powerdown_margin).
 
 Static current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
