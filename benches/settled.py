@@ -35,6 +35,10 @@ STATES = {
 # at ss and -40 C the open cascode gates of the planted fault still differ by 11% after 0.1 s
 STOP_S = 1.0
 STEPS = 1000
+# ngspice's first step is a tenth of tstep or less. With tstep at 1 ms that step failed from the
+# starts of the open-cascode fault at other sizes and the run stopped at the initial timepoint
+# ("Timestep too small"), so tstep is 1 ns and tmax keeps the largest step at STOP_S / STEPS.
+FIRST_STEP_S = 1e-9
 # currents are averaged over the second half, where the displacement currents have died away
 AVERAGE_FROM = 0.5
 
@@ -110,7 +114,11 @@ def deck(header, netlist, nets, vdd, vddl, start):
                   f"Vvss_{state} vss_{state} 0 0",
                   f"X{state} a_{state} z_{state} vdd_{state} vddl_{state} vss_{state} {CELL}",
                   ".ic " + " ".join([f"v(z_{state})={start:g}"] + [f"v(x{state}.{net})={start:g}" for net in nets])]
-    lines += [".control", f"tran {STOP_S / STEPS:.6g} {STOP_S:.6g}"]
+    # trapezoidal integration stopped some runs part way with "Timestep too small" and let the
+    # starts of the fault-free cell at other sizes differ by up to 0.4%, so the run integrates by
+    # Gear's method
+    lines += [".options method=gear", ".control",
+              f"tran {FIRST_STEP_S:.6g} {STOP_S:.6g} 0 {STOP_S / STEPS:.6g}"]
     begin = f"{STOP_S * AVERAGE_FROM:.6g}"
     for state in STATES:
         for terminal in TERMINALS:

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import bench_post
+import ngspice_batch
 import settled
 import test_static
 from bench_post import ANY_FIGURE, with_value
@@ -272,17 +273,23 @@ def test_garbled_log_is_refused_by_its_reader(tmp_path):
 
 # the bench on stand-ins of the kit's devices at tt and 27 C
 
-def run_bench(folder, netlist):
+def kit_header(process, temp, vddl):
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib")
-    (folder / "header.spice").write_text(f".lib {models} mos_tt\n.temp 27\n.param vdd=1.2\n.param vddl=0.21\n")
+    if not models.is_file():
+        pytest.fail(f"{models} is missing")
+    return f".lib {models} mos_{process}\n.temp {temp}\n.param vdd={VDD}\n.param vddl={vddl}\n"
+
+
+def run_bench(folder, netlist, process="tt", temp=27, vddl=VDDL):
+    (folder / "header.spice").write_text(kit_header(process, temp, vddl))
     shutil.copy(CASES / netlist, folder)
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
                                 "SIGNOFF_NETLIST": str(folder / netlist),
-                                "SIGNOFF_VDD": str(VDD), "SIGNOFF_VDDL": str(VDDL)}
+                                "SIGNOFF_VDD": str(VDD), "SIGNOFF_VDDL": str(vddl)}
     result = subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=environment, capture_output=True, text=True)
     return result, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
@@ -328,3 +335,36 @@ def test_leaky_gate_matches_the_static_operating_point(leaky_gate, tmp_path):
         name = f"lcmlc_x1_ivdd_{state}_pa"
         settled_pa, point_pa = figures[name], static[name]
         assert abs(settled_pa - point_pa) <= max(0.01 * max(abs(settled_pa), abs(point_pa)), 0.1), name
+
+
+# the extracted open-cascode fault at MN1 L = 0.52 um and MN2 L = 0.30 um, at ss and -40 C
+
+FAULT_CASE = "cascode_gate_open_mn1_052_mn2_030.spice"
+SS_VDDL = 0.40
+
+
+def test_open_cascode_settles_from_both_starts_at_ss(tmp_path):
+    result, figures = run_bench(tmp_path, FAULT_CASE, process="ss", temp=-40, vddl=SS_VDDL)
+    assert result.returncode == 0, result.stderr
+    assert "9 internal nets started at VSS and at VDD: an b bn g1c g2c n1 n2 n3 n4" in result.stdout
+    assert figures["start_spread_pct"] < settled.AGREE_PCT
+    assert figures["lcmlc_x1_iref_top_na"] == pytest.approx(47.1, rel=0.01)
+    assert figures["lcmlc_x1_power_ahigh_pw"] == pytest.approx(14.4, rel=0.05)
+
+
+# the same case under the former start (tstep 1 ms, trapezoidal) stops at the initial timepoint
+def test_open_cascode_stops_the_old_start(tmp_path):
+    (tmp_path / "header.spice").write_text(kit_header("ss", -40, SS_VDDL))
+    netlist = tmp_path / FAULT_CASE
+    shutil.copy(CASES / FAULT_CASE, netlist)
+    nets = settled.internal_nets(netlist.read_text())
+    text = settled.deck(tmp_path / "header.spice", netlist, nets, VDD, SS_VDDL, 0.0)
+    start = ".options method=gear\n.control\ntran 1e-09 1 0 0.001\n"
+    assert start in text
+    (tmp_path / ".spiceinit").write_text(ngspice_batch.spiceinit_text())
+    (tmp_path / "old.sp").write_text(text.replace(start, ".control\ntran 0.001 1\n"))
+    result = subprocess.run(["ngspice", "-b", "old.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    log = result.stdout + result.stderr
+    assert result.returncode != 0, log
+    assert re.search(r'Timestep too small; initial timepoint: trouble with node "xahigh\.b"', log), log
