@@ -14,6 +14,8 @@ import convergence
 LOG_FILE = "ngspice.log"
 TROUBLE = re.compile(
     r"(?im)^.*\b(error|warning|failed|interrupted|aborted|singular|too small|timestep)\b.*$")
+# gmin stepping that fails hands over to source stepping, whose own failure convergence.check_log refuses
+GMIN_STEPPING = re.compile(r"(?i)^\s*warning: (dynamic|true) gmin stepping failed\s*$")
 
 
 class NgspiceError(Exception):
@@ -31,14 +33,16 @@ def spiceinit_text(error=NgspiceError):
     return kit_init.read_text() + "\nset num_threads=1\nset numdgt=10\n"
 
 
-def check_log(text, where, error=NgspiceError):
+def check_log(text, where, error=NgspiceError, mended=False):
+    """Raise error on an operating point that did not converge or on any trouble in the log; with
+    mended, a gmin stepping failure that source stepping then mends is no trouble."""
     convergence.check_log(text, where, error)
-    trouble = TROUBLE.search(text)
-    if trouble:
-        raise error(f"{where}: ngspice reported {trouble.group(0).strip()!r}")
+    for trouble in TROUBLE.finditer(text):
+        if not (mended and GMIN_STEPPING.match(trouble.group(0))):
+            raise error(f"{where}: ngspice reported {trouble.group(0).strip()!r}")
 
 
-def run(folder, deck, error=NgspiceError):
+def run(folder, deck, error=NgspiceError, mended=False):
     """Run deck in folder and return its log, kept in LOG_FILE; a failed exit or trouble in the log raises error."""
     # the kit's .spiceinit finds the PSP OSDI through $PDK
     environment = os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
@@ -48,7 +52,7 @@ def run(folder, deck, error=NgspiceError):
     (folder / LOG_FILE).write_text(log)
     if result.returncode != 0:
         raise error(f"{folder / LOG_FILE}: ngspice exited with {result.returncode}")
-    check_log(log, folder / LOG_FILE, error)
+    check_log(log, folder / LOG_FILE, error, mended)
     return log
 
 
