@@ -1,6 +1,7 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/cordial.toml
+YIELD_CONFIG := signoff/cordial_yield.toml
 CELLS := cordial_fill_vddl_1 cordial_tap_vddl cordial_lcmlc_x1 cordial_tiehi_vddl
 GDS := $(CELLS:%=build/gds/%.gds)
 
@@ -129,8 +130,10 @@ gls:
 	grep "^gls:" build/gls/sim.log
 	grep -q "^gls: PASS" build/gls/sim.log
 
+# the power-down yield has corners of its own, with no Liberty (see its configuration)
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(YIELD_CONFIG)
 
 test: | $(VENV)
 	$(PYTHON) -m pytest -q tests

@@ -35,7 +35,7 @@ module cordial_lcmlc_x1 (
 );
     assign Z = A;
     specify
-        (A +=> Z) = (200.8, 286.5);
+        (A +=> Z) = (148.2, 230.7);
     endspecify
 endmodule
 `endcelldefine

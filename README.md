@@ -44,7 +44,7 @@ newer.
 | command | does |
 |---|---|
 | `make all` | the main job: generates every cell, writes its views and extracts it, places and routes the counter block, checks and simulates the block, and signs everything off |
-| `make ci` | the tests: pytest, then every build step and a whole `signoff run`, then prints signoff/pending |
+| `make ci` | the tests: pytest, then every build step and a whole `signoff run` of both configurations, then prints signoff/pending |
 
 .ci/run installs the system packages (make and patch) and calls `make ci` on a tree without
 `.venv`.
@@ -52,9 +52,11 @@ newer.
 ## Sign-off
 
 `signoff` is the project's sign-off command, and the project needs it. It judges every cell
-against signoff/cordial.toml and the locked signoff/cordial.limits.toml. Only a last line of
-SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failing item on
-signoff/pending and is not signed off.
+against signoff/cordial.toml and the locked signoff/cordial.limits.toml, and the converter's
+power-down state over mismatch at every process corner against signoff/cordial_yield.toml, whose
+corners have no Liberty. `make signoff` runs both. Only a last line of SIGNOFF PASS is signed
+off. A run that ends in SIGNOFF OPEN has every failing item on signoff/pending and is not signed
+off.
 
 ## Layout generation
 
@@ -80,8 +82,8 @@ klayout.db stands in for PDKMaster in these places:
 |---|---|
 | cells/ | CDL schematics, written from the architecture |
 | layout/ | row template, cell generators and the LEF writer |
-| char/ | the characteriser, Liberty and Verilog writers, the width sweep and the sizing trade of the sizing study |
-| benches/ | ngspice decks of the sign-off benches, their post scripts, the settled bench and the convergence check |
+| char/ | the characteriser, Liberty and Verilog writers, the width sweep and the sizing trade of the sizing study, and the search for the lowest VDDL over mismatch samples |
+| benches/ | ngspice decks of the sign-off benches, their post scripts, the settled and power-down benches and the convergence check |
 | lef/, lib/, verilog/ | committed views, each generated and marked so in its first line |
 | block/ | the counter block: RTL, ORFS configuration, floorplan and grid scripts, the VDDL net check and the gate-level testbench |
 | signoff/ | sign-off configuration, locked limits, pending list |
