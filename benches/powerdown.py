@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from convergence import check_log, check_sum
-from readings import ReadingError, read_values
+from readings import ReadingError, finite_number, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "char"))
@@ -52,10 +52,7 @@ def mismatch_deviations(text):
     """The kit's MOS mismatch deviations, {name: value}, from sg13g2_moslv_mismatch.lib."""
     found = {}
     for name, word in MISMATCH_PARAMETER.findall(text):
-        try:
-            found[name.lower()] = float(word)
-        except ValueError:
-            raise PowerdownError(f"the kit gives {name} as {word!r}, not a number") from None
+        found[name.lower()] = finite_number(word, f"the kit's {name}", PowerdownError)
     missing = [name for name in MISMATCH_NAMES if name not in found]
     if missing:
         raise PowerdownError(f"the kit's mismatch file gives no {', '.join(missing)}")
@@ -191,20 +188,10 @@ def environment(name):
     return os.environ[name]
 
 
-def number(word, name):
-    try:
-        value = float(word)
-    except ValueError:
-        raise PowerdownError(f"{name} is {word!r}, not a number") from None
-    if not math.isfinite(value):
-        raise PowerdownError(f"{name} is {word!r}, not a finite number")
-    return value
-
-
 def mismatch_scale():
     """The corner's parameter mismatch_scale, 1 where the corner gives none."""
     word = os.environ.get("SIGNOFF_MISMATCH_SCALE", "1")
-    scale = number(word, "SIGNOFF_MISMATCH_SCALE")
+    scale = finite_number(word, "SIGNOFF_MISMATCH_SCALE", PowerdownError)
     if scale < 0:
         raise PowerdownError(f"SIGNOFF_MISMATCH_SCALE is {word}, below 0")
     return scale
@@ -218,7 +205,7 @@ def main(arguments):
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
-    vdd = number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    vdd = finite_number(environment("SIGNOFF_VDD"), "SIGNOFF_VDD", PowerdownError)
     kit = Path(environment("PDK_ROOT"), MISMATCH_LIB)
     for path in (header, netlist, kit):
         if not path.is_file():

@@ -12,6 +12,17 @@ class ReadingError(Exception):
     pass
 
 
+def finite_number(word, what, error=ReadingError):
+    """word as a finite float, or error naming what it was."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise error(f"{what} is {word!r}, not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is {word!r}, not a finite number")
+    return value
+
+
 def read_values(path, names, error=ReadingError):
     """Return {name: value} for each name, printed exactly once as a finite number, or raise error."""
     if not path.is_file():

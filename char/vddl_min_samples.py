@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.append(str(ROOT / "benches"))
 
+from readings import finite_number
 from vddl_min import GRID_STEP_MV, SWING_MARGIN
 
 BENCH = "swing"
@@ -50,16 +51,11 @@ def read_levels(path, converter, samples, corner, vddl):
             if not match:
                 raise SearchError(f"{path}, line {number}: cannot read the point {where!r}")
             conditions = dict(part.split("=", 1) for part in match["conditions"].split())
-            if match["corner"] != corner or conditions.get("cload") != LOAD \
-                    or not math.isclose(float(conditions.get("vddl", "nan")), vddl, abs_tol=1e-9):
-                raise SearchError(f"{path}, line {number}: the point {where!r} is not {corner} at "
-                                  f"vddl={vddl:g} and cload={LOAD}")
-            try:
-                value = float(word)
-            except ValueError:
-                raise SearchError(f"{path}, line {number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise SearchError(f"{path}, line {number}: {word!r} is not a finite number")
+            at = f"{path}, line {number}"
+            if match["corner"] != corner or conditions.get("cload") != LOAD or not math.isclose(
+                    finite_number(conditions.get("vddl", ""), f"{at}: vddl", SearchError), vddl, abs_tol=1e-9):
+                raise SearchError(f"{at}: the point {where!r} is not {corner} at vddl={vddl:g} and cload={LOAD}")
+            value = finite_number(word, f"{at}: the level", SearchError)
             sample = int(match["sample"])
             pair = levels.setdefault(sample, {})
             if names[row] in pair:

@@ -98,7 +98,7 @@ def test_kit_deviations_are_read():
     pytest.param(lambda text: re.sub(r"(?m)^\.param sg13g2_lv_pmos_dl_mm.*$", "", text),
                  "gives no sg13g2_lv_pmos_dl_mm", id="missing"),
     pytest.param(lambda text: re.sub(r"(?m)^(\.param sg13g2_lv_nmos_factuo_mm\s*=\s*)\S+", r"\g<1>0.0.05", text),
-                 "sg13g2_lv_nmos_factuo_mm as '0.0.05'", id="garbled"),
+                 "sg13g2_lv_nmos_factuo_mm is '0.0.05', not a number", id="garbled"),
     pytest.param(lambda text: "", "gives no sg13g2_lv_nmos_delvto_mm", id="empty"),
 ])
 def test_deviations_that_cannot_be_read_fail(change, message):

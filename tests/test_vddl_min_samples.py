@@ -46,9 +46,9 @@ def test_failing_samples_in_order_whichever_level_misses(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    pytest.param(lambda text: text.replace("sample 3,0.0001", "sample 3,0.00.01"), "'0.00.01' is not a number",
+    pytest.param(lambda text: text.replace("sample 3,0.0001", "sample 3,0.00.01"), "the level is '0.00.01', not a number",
                  id="garbled"),
-    pytest.param(lambda text: text.replace("sample 3,0.0001", "sample 3,nan"), "'nan' is not a finite number",
+    pytest.param(lambda text: text.replace("sample 3,0.0001", "sample 3,nan"), "the level is 'nan', not a finite number",
                  id="not_finite"),
     pytest.param(lambda text: re.sub(r"(?m)^swing_high[^\n]* sample 4,.*\n", "", text), "sample 4 lacks a level of Z",
                  id="no_high"),
@@ -64,6 +64,8 @@ def test_failing_samples_in_order_whichever_level_misses(tmp_path):
                  "is not tt_27C", id="other_corner"),
     pytest.param(lambda text: text.replace("vddl=0.2 sample 2,", "vddl=0.2 sample two,"), "cannot read the point",
                  id="unread_point"),
+    pytest.param(lambda text: text.replace("vddl=0.2 sample 2,", "vddl=0.2.0 sample 2,"),
+                 "vddl is '0.2.0', not a number", id="garbled_vddl"),
     pytest.param(lambda text: text.replace("row,where,value", "row,where,number"), "not the header", id="header"),
     pytest.param(lambda text: text.replace(",0.0239,V,layout", ",0.0239,V"), "expected 5 columns", id="short_line"),
 ])
