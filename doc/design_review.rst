@@ -7,9 +7,9 @@ cell cordial_tiehi_vddl, and the counter block, placed and routed with its VDDL 
 cells of the library are not built, and every row that waits on one of them is listed in
 ``signoff/pending``.
 
-The table holds the findings of "Design review of the architecture" (DR1 to DR12, and T3-1 to
-T3-8 from its section "Review of the changed parts (turn 3)") and of a second review of the plan
-(R2-1 to R2-3). Each row gives the change taken into the design, the test, bench, sign-off check
+The table holds the findings of "Design review of the architecture" (DR1 to DR12, T3-1 to T3-8
+from its section "Review of the changed parts (turn 3)" and T4-1 to T4-7 from its section "Review
+of the changed parts (turn 4)") and of a second review of the plan (R2-1 to R2-3). Each row gives the change taken into the design, the test, bench, sign-off check
 or planted fault that covers it, and its state in this tree as met, partly met or open. The
 figures by which a row is judged are given once, in the section of the specification that its
 state names. A figure quoted in a failing case is the stand-in figure of the review that made the
@@ -70,11 +70,14 @@ finding, unless the case says that it was measured on this design.
        (static_power_ahigh_tt, static_power_ahigh_ss) and the A-low current at the top of the
        span (iref_top_tt, iref_top_ss). The VSS-tied patch is kept as a listed miss.
      - [[fault]] cascode_gate_open_tt on static_power_ahigh_tt and cascode_gate_open_ss on
-       iref_top_ss (``tests/faults/cascode_gate_open.patch``), and cascode_gate_vss
+       iref_top_ss (``tests/faults/cascode_gate_open.patch``), cascode_gate_joined_tt and
+       cascode_gate_joined_ss on iref_top_tt and iref_top_ss
+       (``tests/faults/cascode_gate_joined.patch``, T4-3), and cascode_gate_vss
        (``tests/faults/cascode_gate_vss.patch``) run and listed
-     - Met. The fault raises the A-high static power 5.2 times at tt_27C and 4.0 times at
-       ss_m40C, and fails all four rows (see Static current and power-down in the
-       specification). The VSS-tied patch moves the A-high current by a few percent only and
+     - Met. The open-gate fault raises the A-high static power 5.2 times at tt_27C and 3.9 times
+       at ss_m40C and fails all four rows, and the joined one fails both rows at the top of the
+       span (T4-3, and Static current and power-down in the specification). The VSS-tied patch
+       leaves the A-low currents as they are and the A-high static power inside both bounds, and
        stays a listed miss.
    * - DR5
      - A single lowest VDDL per corner, found on the x1, is too low for the x4 and for a CMLC
@@ -116,12 +119,11 @@ finding, unless the case says that it was measured on this design.
        vddl_present with a recorded switching level
      - the power-down bench (VDDL at 0 V and ramping) at both CI corners over the seeded
        mismatch samples, and row powerdown_z_lcmlc_x1
-     - Partly met. The sizes are chosen for it (see Sizes in the specification). Row
-       powerdown_z_lcmlc_x1 is met over the samples at tt_27C and the project's row
-       powerdown_z_lcmlc_x1_ss_samples at ss_m40C (see Static current and power-down). On the
-       schematic's samples the locked row is missed at the sizes chosen for the 0.20 V aim (see
-       Input inverter and MN2). That margin, the ramping bench and the switching level of
-       vddl_present are open, as ``signoff/pending`` lists.
+     - Open. The power-down state is judged as a yield over 1000 samples at every process corner
+       (T4-1), and the sizes of this tree fail it at all sixteen corners (see Power-down yield
+       in the specification). The locked row powerdown_z_lcmlc_x1 is met over its 30 samples at
+       tt_27C. The ramping bench and the switching level of vddl_present are open, as
+       ``signoff/pending`` lists.
    * - DR9
      - A tie-high with a VDDL island needs far more sites than planned once the clearances are
        met.
@@ -166,10 +168,10 @@ finding, unless the case says that it was measured on this design.
        (the aim at tt_27C included), and the swing benches run over the same samples
      - the lowest-VDDL bench and the swing benches over the seeded samples, row
        vddl_min_typical and the swing rows
-     - Met. The recorded values are those over the samples, and the swing rows over the samples
-       are met at both CI corners in every CI run. With MN2 at L = 0.28 um the aim of 0.20 V at
-       tt_27C is met over the samples and is the recorded value there (see Lowest VDDL and
-       Input inverter and MN2 in the specification).
+     - Met for the recorded values, which hold over 300 samples at both CI corners (0.21 V at
+       tt_27C and 0.41 V at ss_m40C), with the swing rows over the same samples. The 0.20 V aim
+       at tt_27C is missed in 11 of the 300 samples and listed (T4-2, and Lowest VDDL in the
+       specification).
    * - R2-2
      - Each Liberty holds one VDDL per corner, but the characterised span reaches well above it,
        where the falling delay is much shorter and the A-low leakage much higher than the tables
@@ -265,12 +267,9 @@ finding, unless the case says that it was measured on this design.
      - powerdown_z_lcmlc_x1 over the samples at both CI corners, kept met after any resize, and
        added at the hot corners
      - the power-down row over the samples, and the later work on the views at the hot corners
-     - Partly met. The locked row is met over the samples at tt_27C, where signoff draws the
-       samples of a row that names no corners, and the project's row
-       powerdown_z_lcmlc_x1_ss_samples holds the same figure at ss_m40C, in every CI run (see
-       Static current and power-down in the specification). The hot corners are not built, as
-       ``signoff/pending`` lists, and keeping the rows met after a resize falls to the later
-       work on the central cell.
+     - Not met, and its earlier state was wrong. It was recorded as met over 30 samples at
+       tt_27C and ss_m40C, which cannot see the tail that T4-1 found. The power-down state is
+       now judged over 1000 samples at every process corner, where these sizes fail (T4-1).
    * - T3-8
      - The A-low static current stays large for VDDL well above the span, so a near-threshold
        island with a wide bus held low draws a large current from VDD through the converters
@@ -281,3 +280,81 @@ finding, unless the case says that it was measured on this design.
      - the later work on the views and datasheets
      - Open. The static figures stop at the top of the span (see Static current and power-down
        in the specification). The plot and the datasheets are listed in ``signoff/pending``.
+   * - T4-1
+     - Measured on this design with seeds it had never used, Z goes high with VDDL and A at 0 V
+       in a tail that the 30 samples of the power-down rows cannot see, at many process
+       corners, and a VDDL ramp to 0 V takes such a sample to Z = 1.19 V.
+     - blocker
+     - power-down as a yield over 1000 samples at every process corner at -40 C, 27 C and
+       125 C and at tt 150 C, a scaled-sigma run, sizes re-centred by less mismatch
+     - ``signoff/cordial_yield.toml`` with ``benches/powerdown.py``, run by ``make signoff`` in
+       CI, and ``tests/test_powerdown.py``
+     - Open. The rows run in every CI run, and the sizes of this tree fail them at all sixteen
+       corners, Z in up to 18 samples of 1000 (fs_27C), as ``signoff/pending`` lists with the
+       counts (see Power-down yield in the specification). Re-centring the sizes is the next
+       issue.
+   * - T4-2
+     - Measured on this design, conversion at the recorded 0.20 V fails in a share of 300
+       samples at tt_27C while all 30 pass, with rising-edge misses in the high tail of ln R and
+       falling-edge misses in the low tail.
+     - blocker
+     - the lowest VDDL recorded over 300 samples at each CI corner, and a narrower ln R
+       distribution
+     - ``char/vddl_min_samples.py`` over the seeds of the sign-off rows, and the swing and aim
+       rows over 300 samples
+     - Partly met. The recorded values are those over 300 samples, 0.21 V at tt_27C and 0.41 V
+       at ss_m40C, and every check of a corner runs there. At 0.20 V, 11 of the 300 samples at
+       tt_27C miss, and the aim rows are listed with that count (see Lowest VDDL in the
+       specification). The narrower distribution is the next issue.
+   * - T4-3
+     - Both cascode gates joined on one floating net settle near 0.75 V, and the A-high static
+       power barely moves, so static_power_ahigh_tt cannot see it, while the A-low current at
+       the top of the span falls about 80 times.
+     - major
+     - a second open-gate patch with entries on iref_top_tt and iref_top_ss
+     - ``tests/faults/cascode_gate_joined.patch`` with [[fault]] cascode_gate_joined_tt and
+       cascode_gate_joined_ss
+     - Met. The joined gate settles near 0.75 V with A high, the A-high static power falls a
+       little (311 pW against 325 pW at tt_27C), and the A-low current at the top of the span
+       falls to 39.5 nA at tt_27C and 0.396 nA at ss_m40C. Both entries are caught in every CI
+       run (see Static current and power-down in the specification).
+   * - T4-4
+     - Z at most 0.12 V passes samples whose BN sits near mid-rail with the output stack
+       conducting, which draw hundreds to thousands of times the median power-down current.
+     - major
+     - each power-down sample bounds its VDD current by a stated multiple of the corner's
+       nominal power-down current
+     - row powerdown_ivdd_lcmlc_x1 at 30 times the nominal current, which the bench takes in
+       the same run with the kit's mismatch set to 0
+     - Open. The row runs at every corner and fails in 4 to 70 samples of 1000. At -40 C it also
+       fails samples whose BN stays far above mid-rail, which the specification gives with its
+       reason for the next review (see Power-down yield).
+   * - T4-5
+     - The sigma of ln R is 0.475 to 0.592 on the landed cell, not 0.4, so a 4.5-sigma tail
+       needs a larger R than the plan gave, and 1000 passing samples at 1.5 times the mismatch
+       show about 4.1 sigma, not 4.5.
+     - minor
+     - the measured sigma quoted, and the scaled run's bar stated as about 4.1 sigma
+     - the margin rows (mean and sigma of ln R at every corner) and the scaled-sigma rows at
+       fs_27C
+     - Met for the record: the sigma of ln R over 1000 samples is 0.333 (tt_150C) to 0.585
+       (fs_m40C) in the specification's table (see Power-down yield). The scaled rows run and
+       fail, as ``signoff/pending`` lists.
+   * - T4-6
+     - The yield corners named in the plan left out ss and tt at 27 C and -40 C, and the landed
+       cell fails at ss 27 C.
+     - minor
+     - every process at -40 C, 27 C and 125 C, and tt at 150 C
+     - the sixteen corners of ``signoff/cordial_yield.toml``
+     - Met for the corners, which are all run, and open for the yield, which fails at ss_27C in
+       18 samples and at tt_27C in 21 samples of 1000 (T4-1).
+   * - T4-7
+     - static_power_ahigh_tt was bounded by the paper's 412 pW, against the rule that the
+       paper's figures are never pass marks.
+     - minor
+     - the row is bounded by the datasheet's own value within a stated factor
+     - row static_power_ahigh_tt at twice the design's 325 pW, and [[fault]]
+       cascode_gate_open_tt on it
+     - Met. The row is bounded at 650 pW, twice the design's figure, for the same reason as the
+       bound at ss_m40C, and the open-gate fault fails it at 1683 pW (see Static current and
+       power-down in the specification). The paper's figure is quoted as context only.

@@ -205,19 +205,19 @@ cells:
      - VDDL
      - VDDL - Y
    * - tt_27C
-     - 0.20 V
-     - -0.520 mV
+     - 0.21 V
+     - -0.361 mV
    * - ss_m40C
-     - 0.40 V
-     - 0.0049 mV
+     - 0.41 V
+     - 0.0061 mV
 
 At tt_27C the gates of the converter's cascodes MP1C and MP2C, whose channels sit near 1 V, leak
 about 0.9 pA into A, which lifts Y above VDDL until MP1 carries the current back. The figure is
 therefore negative there, and the bench lists it in ``as_printed``. At ss_m40C that leakage is
-about 10 fA, and Y settles 4.9 uV below VDDL. MP1 conducts about 1.7 nS near VDDL at tt_27C, so
+about 10 fA, and Y settles 6.1 uV below VDDL. MP1 conducts about 1.7 nS near VDDL at tt_27C, so
 the 5 mV limit would take a load of about 8 pA. The [[cell]] entry of the sign-off
-configuration states Y's 1 as ``vddl - 0.005``, the same 5 mV. With no load, Y sits 23 uV below
-VDDL at tt_27C and 5 uV below it at ss_m40C (``char/characterise_tie.py``).
+configuration states Y's 1 as ``vddl - 0.005``, the same 5 mV. With no load, Y sits 18 uV below
+VDDL at tt_27C and 3.5 uV below it at ss_m40C (``char/characterise_tie.py``).
 
 The figure was compared once with a second simulation in ``tests/test_tie.py``. On the schematics
 at tt_27C and VDDL = 0.21 V, the bench gives -0.4386 mV. The converter alone with A held at VDDL
@@ -549,18 +549,14 @@ least 0.90 V at tt_27C over four sets of 30 seeds, against 0.66 V), and because 
 a third set the 0.35 um width missed the 0.20 V swing in one sample while 0.28 um passed in all.
 The cell stays at 23 sites.
 
-The power-down margin of the chosen sizes is not settled. A change of sizes reorders the extracted
-netlist and so draws the 30 samples anew, while the schematic keeps its device order, so that its
-samples are the same draws for every candidate. On the schematic the locked row
-powerdown_z_lcmlc_x1 is met at the earlier sizes (7.96 mV at sample 12) and missed with MN2 made
-stronger alone (0.793 V at sample 12 with L = 0.28 um, 0.715 V with W = 0.35 um), and over four
-sets of 30 seeds BN with VDDL absent at tt_27C falls to 0.515 V with L = 0.28 um against 0.637 V
-at the earlier sizes. The extracted cell that signoff judges meets the row. Lengthening MN1 to
-0.52 um with MN2 at 0.30 um met the row on the schematic (4.50 mV at sample 12) and every listed
-row on the extracted netlist, at a third more reference current and an A-high static power of
-405 pW at tt_27C, but the settled bench stops at its initial timepoint on the open-cascode fault of
-those sizes at ss_m40C, so those sizes are not taken yet. ``signoff/pending`` lists the margin
-(review/powerdown_margin).
+The candidates above were judged over 30 samples, which cannot see a failure rate of a few
+percent. Over 300 samples the chosen sizes miss full swing at 0.20 V in 11 samples at tt_27C
+(see Lowest VDDL), and over 1000 samples their power-down state fails at every process corner
+(see Power-down yield). Both failures are opposite tails of one ratio of leakages (see Power-down
+yield), so a stronger MN2 only moves samples from one to the other. Lengthening MN1 to 0.52 um
+with MN2 at 0.30 um had kept Z low with VDDL absent on the schematic's 30 samples, and the settled
+bench now starts on the open-cascode fault of those sizes at ss_m40C (see Static current and
+power-down), but those sizes have not been judged over the yield rows.
 
 Static current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -579,9 +575,9 @@ two starts.
    * - static_agreement, iref_min_tt, iref_min_ss, iref_max_tt, iref_max_ss
      - operating point and DC sweep
      - ``benches/static.sp`` with ``benches/static_dc.sp``
-   * - powerdown_z_lcmlc_x1, powerdown_z_lcmlc_x1_ss_samples
-     - operating point
-     - ``benches/powerdown.sp``
+   * - powerdown_z_lcmlc_x1 and the rows of the power-down yield
+     - three operating points of one run
+     - ``benches/powerdown.py``
    * - tie_level
      - operating point
      - ``benches/tie.sp``
@@ -600,8 +596,9 @@ each terminal of the cell, and ``benches/convergence.py`` refuses the run when n
 its fallback (the lines "Warning: source stepping failed" and "Note: Transient op started") or a
 failed analysis, quoting ngspice's lines, or when the currents into the cell do not sum to zero
 within 0.01 pA plus 1 ppm of the largest terminal current. A gmin stepping failure that source
-stepping then mends is a converged point. In the sign-off run of this specification the sums stay
-below 0.001 pA. ngspice's strict_errorhandling does not turn the fallback into an error in
+stepping then mends is a converged point, and ``benches/powerdown.py`` admits ngspice's warning of
+that failure while every other warning still refuses its run. In the sign-off run of this
+specification the sums stay below 0.001 pA. ngspice's strict_errorhandling does not turn the fallback into an error in
 ngspice 45 (the exit status stays 0), so the refusal reads the log. The characterisation steps
 apply the same two checks through ``char/ngspice_batch.py``, and the transient benches apply the
 log check to the operating point that starts each transient.
@@ -616,7 +613,13 @@ agreement check was compared once with stand-in cells of known currents in
 ``benches/settled.py`` runs as a command bench. It reads the extracted netlist that signoff
 writes, starts every internal net of the cell (and Z) once at VSS and once at VDD with ``.ic``,
 and runs a 1 s transient in each of the five states: A low and A high at the corner's ``vddl``
-and 0.20 V above it, and VDDL absent (VDDL and A at 0 V). Each terminal current is averaged over
+and 0.20 V above it, and VDDL absent (VDDL and A at 0 V). The run integrates by Gear's method
+from a first step of 1 ns, with steps of at most 1 ms. With the trapezoidal rule and a first step
+of a tenth of a millisecond the run stopped at its initial timepoint ("Timestep too small") on the
+open-cascode fault of other sizes (MN1 at L = 0.52 um and MN2 at L = 0.30 um, at ss_m40C), and
+smaller first steps alone still stopped part way. That extracted netlist is kept as
+``tests/cases/settled/cascode_gate_open_mn1_052_mn2_030.spice``, and ``tests/test_settled.py``
+settles it from both starts and shows that the earlier start stops on it. Each terminal current is averaged over
 the second half of the run. The two starts must agree within 1% or 0.1 pA for every current and
 within 1 mV for Z, and each state's currents must sum to zero within ngspice's own transient
 tolerance (1 pA plus 1e-3 of the largest current). The bench prints the mean of the two starts,
@@ -628,7 +631,7 @@ written decks on the fault's extracted netlist, the two starts agreed within 0.1
 tt_27C, while at ss_m40C the A-high VDD current still differed by 11% after 0.1 s and agreed
 within 0.05% after 1 s, which sets the length of the run.
 
-.. list-table:: Settled static currents of the extracted cell and of the open-cascode fault
+.. list-table:: Settled static currents of the extracted cell and of the open-gate faults
    :header-rows: 1
 
    * - corner
@@ -636,82 +639,96 @@ within 0.05% after 1 s, which sets the length of the run.
      - VDDL
      - VDD current
      - VDDL current
-     - VDD current, fault
+     - VDD current, gates open
+     - VDD current, gates joined
    * - tt_27C
      - A low
-     - 0.20 V
-     - 44.3 nA
-     - 26.5 pA
-     - 32.5 nA
+     - 0.21 V
+     - 59.5 nA
+     - 26.8 pA
+     - 42.7 nA
+     - 25.3 nA
    * - tt_27C
      - A high
-     - 0.20 V
-     - 266 pA
-     - 31.4 pA
-     - 1403 pA
+     - 0.21 V
+     - 265 pA
+     - 31.7 pA
+     - 1397 pA
+     - 253 pA
    * - tt_27C
      - A low
-     - 0.40 V
-     - 3.08 uA
-     - 33.1 pA
-     - 625 nA
+     - 0.41 V
+     - 3.48 uA
+     - 33.5 pA
+     - 631 nA
+     - 39.5 nA
    * - tt_27C
      - A high
-     - 0.40 V
+     - 0.41 V
      - 260 pA
-     - 37.8 pA
-     - 1394 pA
+     - 38.2 pA
+     - 1392 pA
+     - 253 pA
    * - tt_27C
      - VDDL absent
      - 0 V
      - 184 pA
      - -0.147 pA
      - 519 pA
+     - 208 pA
    * - ss_m40C
      - A low
-     - 0.40 V
-     - 339 nA
-     - 0.104 pA
-     - 44.2 nA
+     - 0.41 V
+     - 450 nA
+     - 0.115 pA
+     - 44.9 nA
+     - 396 pA
    * - ss_m40C
      - A high
-     - 0.40 V
-     - 1.70 pA
-     - 0.016 pA
-     - 6.88 pA
+     - 0.41 V
+     - 1.69 pA
+     - 0.017 pA
+     - 6.69 pA
+     - 1.57 pA
    * - ss_m40C
      - A low
-     - 0.60 V
-     - 8.51 uA
-     - 0.591 pA
-     - 47.0 nA
+     - 0.61 V
+     - 9.20 uA
+     - 0.641 pA
+     - 47.1 nA
+     - 396 pA
    * - ss_m40C
      - A high
-     - 0.60 V
+     - 0.61 V
      - 1.59 pA
      - 0.021 pA
-     - 6.67 pA
+     - 6.76 pA
+     - 1.57 pA
    * - ss_m40C
      - VDDL absent
      - 0 V
      - 3.84 pA
      - -0.021 pA
-     - 29.6 pA
+     - 29.4 pA
+     - 202 pA
 
 A negative current flows out of the cell. With VDDL absent the VDDL pin carries the leakage of
-the island back into the source. The VDDL current of the fault equals that of the design within
-0.2 pA in every state. The A-low current grows 70 times over the span at tt_27C and 25 times at
-ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is not
-built yet.
+the island back into the source. The A-low current grows 58 times over the span at tt_27C and 20
+times at ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is
+not built yet.
 
 At the corner's own VDDL the reference current is limited by MN1, whose gate sees only VDDL, so
-the half-on cascode of the fault still passes most of it at tt_27C (32.5 nA against 44.3 nA). At
-ss_m40C it falls to 44.2 nA, still above the least current of the row iref_min_ss. The open gates
-show in the A-high static power, which the fault raises 5.2 times at tt_27C (1689 pW against
-325 pW) and 4.0 times at ss_m40C (8.26 pW against 2.05 pW), and in the A-low current at the top
-of the span, where MN1 asks for microamps that the throttled cascode cannot pass (4.9 times lower
-at tt_27C and 181 times lower at ss_m40C). Four project rows bound these figures, each for a
-reason of its own:
+the half-on cascodes of the open-gate fault still pass most of it at tt_27C (42.7 nA against
+59.5 nA). At ss_m40C it falls to 44.9 nA, still above the least current of the row iref_min_ss.
+The open gates show in the A-high static power, which the fault raises 5.2 times at tt_27C
+(1683 pW against 325 pW) and 3.9 times at ss_m40C (8.04 pW against 2.04 pW), and in the A-low
+current at the top of the span, where MN1 asks for microamps that the throttled cascodes cannot
+pass (5.5 times lower at tt_27C and 195 times lower at ss_m40C). With both gates joined on one
+floating net (``tests/faults/cascode_gate_joined.patch``) the gate settles near 0.75 V with A
+high, both cascodes are throttled alike, and the mirror stays balanced. The A-high static power
+then falls a little (311 pW at tt_27C, 1.89 pW at ss_m40C), while the A-low current at the top of
+the span falls 88 times at tt_27C (39.5 nA) and about 23000 times at ss_m40C (0.396 nA). Four
+project rows bound these figures, each for a reason of its own:
 
 .. list-table::
    :header-rows: 1
@@ -720,47 +737,280 @@ reason of its own:
      - bound
      - reason
    * - static_power_ahigh_tt
-     - at most 412 pW
-     - the static power of the paper's converter, 0.412 nW with A high at VDDL = 0.2 V ("A 16 ns,
-       28 fJ Wide-Range Subthreshold Level Converter Using Low-Voltage Current Mirror", Section
-       4.2, Performance Comparison of LCM LC with Existing LCs); the design draws 325 pW
+     - at most 650 pW
+     - twice the 325 pW of the chosen sizes at the corner's ``vddl``, as for iref_max_tt, so that
+       a change that doubles the static power fails CI
    * - static_power_ahigh_ss
      - at most 4.1 pW
-     - twice the 2.05 pW of the chosen sizes, as for iref_max_ss, so that a change that doubles
-       the static power fails CI
+     - twice the 2.05 pW of the chosen sizes, as for iref_max_ss, for the same reason
    * - iref_top_tt
      - 1540 nA to 6160 nA
-     - the datasheet gives the A-low current at the top of the span (3.08 uA), which must hold
-       within a factor of 2, and the falling delay at the top of the span rests on it
+     - the datasheet gave the A-low current at the top of the span as 3.08 uA at 0.40 V, which
+       must hold within a factor of 2, and the falling delay at the top of the span rests on it;
+       at the recorded 0.41 V it is 3.48 uA
    * - iref_top_ss
      - 4250 nA to 17000 nA
-     - as iref_top_tt, for the datasheet's 8.51 uA
+     - as iref_top_tt, for the datasheet's 8.51 uA at 0.60 V; at the recorded 0.61 V it is
+       9.20 uA
 
-The fault fails all four rows. The [[fault]] entry cascode_gate_open_tt points at
-static_power_ahigh_tt and cascode_gate_open_ss at iref_top_ss, and in the sign-off run of this
-specification both are caught. The figures of both tables come from that run's settled bench on
-the design and in the fault copies.
+The open-gate fault fails all four rows, and the joined one both iref_top rows. The [[fault]]
+entries cascode_gate_open_tt and cascode_gate_open_ss point at static_power_ahigh_tt and
+iref_top_ss, and cascode_gate_joined_tt and cascode_gate_joined_ss at iref_top_tt and
+iref_top_ss. In the sign-off run of this specification all four are caught (1683 pW, 47.1 nA,
+39.5 nA and 0.396 nA). The figures of the table come from ``signoff sim
+signoff/cordial.toml settled`` at each corner, on the design and on copies of the project with
+each patch applied and ``make cells extract`` run.
 
 The planted fault cascode_gate_vss ties both cascode gates to VSS instead. The cascode gates see
 at most VDDL while their sources sit near 1 V, so both cascodes are fully on with the gates at A
-or at VSS. The A-low currents match those of the design to four digits at both ends of the span,
-and the A-high VDD current rises by 2.3% at tt_27C (272 pA against 266 pA) and by 4.2% at the
-top of the span. No static-power row can see that, and the fault stays a listed miss in
-``signoff/pending``.
+or at VSS. The A-low currents equal those of the design to six digits at both ends of the span.
+The A-high VDD current rises by 2.4% at tt_27C (272 pA against 265 pA) and by 47% at ss_m40C
+(2.49 pA against 1.69 pA), which leaves the A-high static power at 2.99 pW there, inside the
+4.1 pW of static_power_ahigh_ss. No static-power row can see that, and the fault stays a listed
+miss in ``signoff/pending``.
 
-``benches/powerdown.sp`` holds VDDL and A at 0 V and takes Z and the VDD current from the operating
-point. signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the
-locked row powerdown_z_lcmlc_x1 is judged there, and the project's row
-powerdown_z_lcmlc_x1_ss_samples judges the same figure over 30 samples at ss_m40C. In the sign-off
-run of this specification Z stays below 0.3 uV at tt_27C and 1.7 uV at ss_m40C over the samples,
-and the VDD current stays between 161 pA and 274 pA at tt_27C.
+signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the locked
+row powerdown_z_lcmlc_x1 is judged there over its 30 samples, with the power-down bench of the
+next section. In the sign-off run of this specification Z stays below 0.3 uV at tt_27C over
+those samples. The power-down state at every process corner is judged by the yield rows.
+
+Power-down yield
+~~~~~~~~~~~~~~~~
+
+With VDDL and A at 0 V and VDD on, MN1 and MN2 are both off, and BN rests where MN2's leakage
+meets MN1's leakage copied through the mirror. Z is 0 only while the pull-up wins. The state is a
+ratio of subthreshold leakages, R = (mirror gain x MN1 leakage) / (MN2 leakage), that mismatch
+spreads, and a library instance count multiplies every share of samples that flips, so it is
+judged as a yield. The rows below hold at each of the sixteen process corners (tt, ss, ff, sf and
+fs at -40 C, 27 C and 125 C, and tt at 150 C) in every one of 1000 samples, drawn by signoff
+with the seeds 1 to 1000.
+
+.. list-table:: Rows of the power-down yield
+   :header-rows: 1
+
+   * - row
+     - figure
+     - bound
+   * - powerdown_z_lcmlc_x1
+     - Z
+     - at most 0.12 V, the bound of the locked row powerdown_z_lcmlc_x1
+   * - powerdown_ivdd_lcmlc_x1
+     - VDD current over the nominal power-down current of the corner
+     - at most 30
+   * - powerdown_margin_mean_lcmlc_x1, powerdown_margin_sigma_lcmlc_x1
+     - ln R
+     - none, the mean and sigma are recorded
+   * - the same four rows with the suffix _scaled
+     - as above, at fs_27C with the kit's MOS mismatch deviations times 1.5
+     - as above
+
+The bench ``benches/powerdown.py`` runs as a command bench, once for each corner and sample, and
+takes three operating points of one draw in one ngspice run. The first is the sample itself and
+gives Z, BN and the current at each terminal. For the second, BN is held at VDD/2 through a
+resistor that is 1e18 ohm during the first point and 1 ohm here. The bench writes a copy of the
+extracted netlist with a 0 V source between BN and each device whose drain or source is BN (MN2
+and MP2C), and these sources meter the pull-down and the pull-up current. The margin ln R is the
+natural log of the pull-up current over the pull-down current. For the third, the kit's MOS
+mismatch deviations (the sg13g2_lv_*_mm parameters) are set to 0 with ``alterparam`` and the
+circuit is reset, which gives the nominal cell of the corner and its VDD current. Each operating
+point must pass the checks of ``benches/convergence.py``. A corner parameter ``mismatch_scale``
+multiplies the kit's deviations, which the bench reads from the kit's sg13g2_moslv_mismatch.lib
+and writes as ``.param`` lines after the model libraries.
+
+The yield corners belong to a configuration of their own, ``signoff/cordial_yield.toml``, which
+``make signoff`` runs after ``signoff/cordial.toml``. Every row of the locked limits that names no
+corners would run at each corner of ``signoff/cordial.toml`` and would ask there for a recorded
+VDDL, and the logic, liberty and arcs checks would ask for a Liberty. The power-down state needs
+neither, so the yield configuration is of kind analog, which judges the layout, its extraction and
+the rows without a Liberty. It cannot include the locked limits, whose kind is cells, so it
+repeats the 0.12 V bound of the locked row.
+
+The bound on the VDD current fails a sample whose BN sits near mid-rail while Z is still below
+0.12 V, with the output stack conducting. With BN held at VDD/2 the cell draws at least 63 times
+the nominal current of its corner in every sample of the run below (the least at fs_125C, 70 at
+ff_125C and 97 at tt_150C, far more at 27 C and -40 C), so the bound of 30 leaves a factor of 2
+for a BN a little off mid-rail. At -40 C the same bound also fails samples whose BN stays well
+above mid-rail. There the output stack's leakage rises about ten times for every 60 mV by which BN
+sits below its nominal level (0.97 V at ss_m40C), so at ss_m40C 24 samples exceed the bound while
+the least ln R is 1.69. The bound stands, and the counts at -40 C go to the next review with that
+reason.
+
+The table comes from ``signoff run signoff/cordial_yield.toml`` on the sizes of this
+specification. A sample fails when it misses either bound.
+
+.. list-table:: Power-down over 1000 samples at each corner
+   :header-rows: 1
+
+   * - corner
+     - Z above 0.12 V
+     - current above 30 times nominal
+     - failing samples
+     - ln R, mean
+     - ln R, sigma
+     - ln R, least
+     - nominal VDD current
+   * - tt_m40C
+     - 0
+     - 43
+     - 43
+     - 2.167
+     - 0.528
+     - 0.324
+     - 14.84 pA
+   * - tt_27C
+     - 6
+     - 19
+     - 21
+     - 1.215
+     - 0.471
+     - -0.390
+     - 184.2 pA
+   * - tt_125C
+     - 5
+     - 9
+     - 12
+     - 0.976
+     - 0.357
+     - -0.246
+     - 11.42 nA
+   * - tt_150C
+     - 3
+     - 6
+     - 8
+     - 0.949
+     - 0.333
+     - -0.193
+     - 25.97 nA
+   * - ss_m40C
+     - 0
+     - 24
+     - 24
+     - 3.433
+     - 0.482
+     - 1.693
+     - 3.835 pA
+   * - ss_27C
+     - 3
+     - 18
+     - 18
+     - 1.336
+     - 0.479
+     - -0.308
+     - 18.10 pA
+   * - ss_125C
+     - 3
+     - 9
+     - 10
+     - 1.044
+     - 0.363
+     - -0.183
+     - 1.841 nA
+   * - ff_m40C
+     - 3
+     - 38
+     - 38
+     - 1.618
+     - 0.557
+     - -0.285
+     - 66.75 pA
+   * - ff_27C
+     - 7
+     - 20
+     - 23
+     - 1.142
+     - 0.464
+     - -0.435
+     - 1.551 nA
+   * - ff_125C
+     - 5
+     - 7
+     - 10
+     - 0.939
+     - 0.346
+     - -0.262
+     - 58.56 nA
+   * - sf_m40C
+     - 0
+     - 8
+     - 8
+     - 3.844
+     - 0.485
+     - 2.193
+     - 12.52 pA
+   * - sf_27C
+     - 0
+     - 5
+     - 5
+     - 1.644
+     - 0.447
+     - 0.147
+     - 86.16 pA
+   * - sf_125C
+     - 2
+     - 4
+     - 4
+     - 1.198
+     - 0.349
+     - 0.021
+     - 5.522 nA
+   * - fs_m40C
+     - 6
+     - 70
+     - 70
+     - 1.427
+     - 0.585
+     - -0.607
+     - 16.36 pA
+   * - fs_27C
+     - 18
+     - 43
+     - 48
+     - 0.967
+     - 0.479
+     - -0.668
+     - 495.4 pA
+   * - fs_125C
+     - 10
+     - 14
+     - 17
+     - 0.832
+     - 0.360
+     - -0.403
+     - 24.56 nA
+
+Every corner fails, in 4 (sf_125C) to 70 (fs_m40C) of its 1000 samples. At the hot corners the
+sigma of ln R is smaller but its mean is smaller still, and fs_27C has the most samples with Z
+high (18). The mean of ln R stands 2.0 (fs_27C) to 7.9 (sf_m40C) of its sigmas above zero, short
+of the 4.5 that would let a corner without failures run fewer samples, so every corner runs all
+1000. ``signoff/pending`` lists both rows with these counts, and the next issue re-centres the
+sizes.
+
+The margin was compared with a second method, the state of BN in the first operating point of
+the same samples. BN lies above VDD/2 where ln R is positive and below it where ln R is negative
+in all 16000 samples of the run, down to the closest, fs_27C sample 901, with ln R = 0.00088 and
+BN at 0.6006 V. ``tests/test_powerdown.py`` repeats the comparison on four schematic samples at
+fs_27C whose BN sits at 1.19 V, 0.615 V, 0.585 V and 0.328 V. It also checks that the current of
+the holding source equals the pull-down current less the pull-up current within 1%, that the
+nominal current equals that of a run with the kit's models without mismatch, and that a mismatch
+scale of 0.001 brings BN of a flipped sample to the nominal BN.
+
+The scaled-sigma rows hold the same bounds over 1000 samples at fs_27C, the corner with the most
+samples whose Z goes high, with every sg13g2_lv_*_mm deviation of the kit times 1.5 (the corner
+fs_27C_scaled, whose parameter mismatch_scale the bench applies). No failure in 1000 such samples
+would show about 4.1 sigma at 95% confidence. With these sizes 78 samples go high and 106 exceed
+the current bound, and the sigma of ln R grows from 0.479 to 0.727, about 1.5 times, so the
+scale reaches the devices. ``signoff sim signoff/cordial_yield.toml powerdown --corner
+fs_27C_scaled --samples 1000`` made these figures in 81 s on 8 cores, and ``signoff/pending``
+lists both rows with their counts.
+
+CI_TIME_PARAGRAPH
 
 Comparison with sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench ``benches/compare.sp`` runs cordial_lcmlc_x1 and the kit's sg13g2_buf_1 side by side
 under the paper's conditions of Section 4.1: 1 MHz, 1 ns edges, VDD at 1.2 V and the same load on
-both outputs. The converter's VDDL is the corner's ``vddl``, 0.20 V at tt_27C and 0.40 V at
+both outputs. The converter's VDDL is the corner's ``vddl``, 0.21 V at tt_27C and 0.41 V at
 ss_m40C, where the paper compares at 0.20 V. The buffer runs from VDD alone and its A swings to
 VDD. Both netlists are extracted.
 
@@ -786,10 +1036,10 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - tt_27C
      - 0
      - cordial_lcmlc_x1
-     - 200
-     - 279
-     - 85.2
-     - 53.1
+     - 148
+     - 226
+     - 63.6
+     - 71.4
      - 0.325
    * - tt_27C
      - 0
@@ -802,10 +1052,10 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - tt_27C
      - 100 fF
      - cordial_lcmlc_x1
-     - 221
-     - 286
-     - 131
-     - 53.1
+     - 167
+     - 232
+     - 113
+     - 71.4
      - 0.325
    * - tt_27C
      - 100 fF
@@ -818,11 +1068,11 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - ss_m40C
      - 0
      - cordial_lcmlc_x1
-     - 25.5
-     - 239
-     - -28.4
-     - 407
-     - 0.00205
+     - 18.6
+     - 174
+     - -28.3
+     - 540
+     - 0.00204
    * - ss_m40C
      - 0
      - sg13g2_buf_1
@@ -834,11 +1084,11 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - ss_m40C
      - 100 fF
      - cordial_lcmlc_x1
-     - 39.4
-     - 241
-     - 42.7
-     - 407
-     - 0.00205
+     - 29.9
+     - 176
+     - 43.2
+     - 540
+     - 0.00204
    * - ss_m40C
      - 100 fF
      - sg13g2_buf_1
@@ -848,13 +1098,14 @@ the same command at ss_m40C. Each corner takes about 10 s.
      - 0.00704
      - 0.00412
 
-The converter is 70 to 1800 times slower than the buffer. Its delay is set by the slow internal
-node BN rather than by the output stage, so 100 fF adds only 21 ns to the rising delay at tt_27C.
-Its A-low static power is the reference current of MN1, 470 times the buffer's at tt_27C. With A
-high it draws 0.325 nW at tt_27C, below the paper's 0.412 nW (row static_power_ahigh_tt).
+The converter is 50 to 1500 times slower than the buffer. Its delay is set by the slow internal
+node BN rather than by the output stage, so 100 fF adds only 20 ns to the rising delay at tt_27C.
+Its A-low static power is the reference current of MN1, 640 times the buffer's at tt_27C. With A
+high it draws 0.325 nW at tt_27C. The paper gives 0.412 nW for its own converter in 45 nm, which
+is context and no bound.
 
 The converter's energy at ss_m40C with no load is negative. After a falling edge of A, MP0 takes
-well over 100 ns to charge AN from 0.40 V at -40 C, and MN1 draws its reference current only
+well over 100 ns to charge AN from 0.41 V at -40 C, and MN1 draws its reference current only
 then. The A-low half period therefore draws less charge from VDD than the operating point gives,
 and the static share that the definition subtracts is larger than the static energy drawn.
 
@@ -942,13 +1193,13 @@ Corners
    * - tt_27C
      - tt
      - 1.20 V
-     - 0.20 V
+     - 0.21 V
      - 27 C
      - CI
    * - ss_m40C
      - ss
      - 1.20 V
-     - 0.40 V
+     - 0.41 V
      - -40 C
      - CI
    * - ff_125C
@@ -966,7 +1217,9 @@ Corners
 
 Each corner's ``vddl`` is the highest of the lowest VDDL values recorded for the converters at
 that corner. Only cordial_lcmlc_x1 is built, so each corner runs at its value, found as the next
-section describes. cordial_lcmlc_x4 and cordial_cmlc_x1 may raise it once they are built.
+section describes. cordial_lcmlc_x4 and cordial_cmlc_x1 may raise it once they are built. The
+power-down yield runs at fifteen more process corners, with no VDDL and no Liberty of their own
+(see Power-down yield).
 
 Lowest VDDL
 -----------
@@ -974,10 +1227,10 @@ Lowest VDDL
 The lowest VDDL of a converter at a corner is the lowest value on a 10 mV grid at which its
 extracted netlist, driven at 1 MHz with 1 ns edges and loaded with 100 fF, brings Z within 2% of
 VSS and of VDD within 400 ns of every input edge. A value counts as reached only when the nominal
-netlist and every one of the seeded mismatch samples meet this, and the swing rows run over the
-same samples. The 0.20 V aim at tt_27C is judged the same way. A single nominal run would leave
-a share of the converters on each chip short of full swing at 1 MHz, because an ordinary
-threshold shift of 20 mV across MN1, MP1 and MP2 roughly halves the reference current. 
+netlist and every one of 300 seeded mismatch samples meet this, and the swing rows run over the
+same samples. The 0.20 V aim at tt_27C is judged the same way. Thirty samples cannot see a
+failure rate of a few percent: the sizes of this specification convert from 0.20 V at tt_27C in
+all 30 samples of the earlier rows and miss in 11 of 300.
 
 The bench ``benches/vddl_min.sp`` scans VDDL from 0.80 V down to 0.10 V in 10 mV steps on the
 nominal netlist. At each value it drives A between 0 and VDDL for three periods and reads Z
@@ -985,11 +1238,16 @@ nominal netlist. At each value it drives A between 0 and VDDL for three periods 
 other edge. The post script ``benches/vddl_min.py`` applies the 2% limits and reports the lowest
 value of the passing run from the top of the scan. It prints no figure when the top fails, when
 every value passes down to the bottom, or when a grid value is missing, repeated or unreadable.
-The bench feeds the locked row vddl_min_typical. A search over mismatch samples at each grid
-value would cost the scan thirty times over, so the value over the samples is found with the
-swing bench instead, which reads the same two levels of Z at one VDDL:
-``signoff sim signoff/cordial.toml swing --corner tt_27C --samples 30 --at vddl=0.20 --at
-cload=0,100f``, at each value of the grid near the nominal limit.
+The bench feeds the locked row vddl_min_typical.
+
+A scan of every sample would cost the nominal scan 300 times over, so the value over the samples
+is found by ``char/vddl_min_samples.py`` with the swing bench, which reads the same two levels of
+Z at one VDDL. At each grid value it runs ``signoff sim signoff/cordial.toml swing --corner C
+--samples 300 --at vddl=V --at cload=100f``, which draws the samples with the seeds of the sign-off
+rows, reads every sample's levels from the values that signoff writes, and counts the samples that
+miss either level. From its start it steps up while values fail, or down while they pass, and
+reports the lowest value reached whose step below fails. It stops with no figure when a sample or
+a level is missing or unreadable, or when nothing changes in 20 steps.
 
 .. list-table:: Lowest VDDL of cordial_lcmlc_x1
    :header-rows: 1
@@ -1003,24 +1261,26 @@ cload=0,100f``, at each value of the grid near the nominal limit.
    * - extracted, nominal (vddl_min bench)
      - 0.19 V
      - 0.39 V
-   * - extracted, 30 seeded mismatch samples (recorded)
-     - 0.20 V
-     - 0.40 V
+   * - extracted, 300 seeded mismatch samples (recorded)
+     - 0.21 V
+     - 0.41 V
 
-One grid step below the recorded values, 8 of the 30 samples fail at tt_27C (0.19 V) and 1 at
-ss_m40C (0.39 V). The values were found on the layout of this specification's sizes with ``make
-extract`` and the commands above, and the schematic values with ``--schematic``. The recorded
-value of tt_27C moved down from 0.21 V with the change of MN2 (see Input inverter and MN2). The
-nominal scan takes under a minute per corner on one thread and the 30 samples about a minute on
-4 cores.
+One grid step below the recorded values, 11 of the 300 samples fail at tt_27C (0.20 V, samples
+101, 124, 127, 128, 144, 173, 181, 260, 266, 268 and 289) and 1 at ss_m40C (0.40 V, sample 144).
+The recorded values come from ``.venv/bin/python char/vddl_min_samples.py --config
+signoff/cordial.toml --corner tt_27C --samples 300 --start 0.20`` and the same at ss_m40C from
+0.40 V, on the layout of this specification's sizes after ``make extract``. Each search ran two
+grid values, in about 20 minutes on 8 cores shared with other runs. Both values moved up by 10 mV
+from the 30-sample values of the earlier records (0.20 V and 0.40 V), and every row at each
+corner runs at the new value. The nominal values come from the vddl_min bench, and the schematic
+values from the same bench with ``--schematic``.
 
 The project's rows swing_low_lcmlc_x1_samples and swing_high_lcmlc_x1_samples hold the swing over
-the 30 samples at the corner's ``vddl``. signoff draws the samples of a row that names no corners
-at tt_27C alone, so swing_low_lcmlc_x1_ss_samples and swing_high_lcmlc_x1_ss_samples hold the same
-swing over 30 samples at ss_m40C. vddl_aim_low_samples and vddl_aim_high_samples judge the 0.20 V
-aim at tt_27C over the same samples. Now that the recorded value of tt_27C is the aim, they run at
-the same VDDL as the swing rows. In the sign-off run of this specification the swing rows and the
-aim are met over the samples at both corners.
+the 300 samples at the corner's ``vddl``, at no load and at 100 fF. signoff draws the samples of
+a row that names no corners at tt_27C alone, so swing_low_lcmlc_x1_ss_samples and
+swing_high_lcmlc_x1_ss_samples hold the same swing over 300 samples at ss_m40C.
+vddl_aim_low_samples and vddl_aim_high_samples judge the 0.20 V aim at tt_27C over the same
+samples at 100 fF, and miss it. ``signoff/pending`` lists both with their counts.
 
 The bench was compared once with a separately written deck that drives A with a piecewise-linear
 source and takes a ten times finer step, at tt_27C and 0.20 V on the schematic. The levels of Z
@@ -1062,29 +1322,29 @@ draws in the first part of a falling run, fall_power comes out negative there, a
 comparison bench. Leakage is taken in both input states and the input capacitance of A is the
 charge drawn over its swing with VDDL applied.
 
-In the run of this specification the characterisation took 116 ngspice runs at each corner, where
-the settling step needed a second round, in about 26 s on 8 cores.
-signoff's arcs check re-simulates one point of every table and the capacitance, leakage and
-energy, and all 18 items agree at both corners, the delays within four digits.
+In the run of this specification (``make commit-views``) the characterisation took 102 ngspice
+runs at each corner, 204 runs in 18 s on 8 cores shared with other runs. signoff's arcs check
+re-simulates one point of every table and the capacitance, leakage and energy, and all 18 items
+agree at both corners in the sign-off run of this specification.
 
 .. list-table:: cordial_lcmlc_x1 in the Liberty, 1 ns transition
    :header-rows: 1
 
    * - figure
-     - tt_27C, 0.20 V
-     - ss_m40C, 0.40 V
+     - tt_27C, 0.21 V
+     - ss_m40C, 0.41 V
    * - capacitance of A
-     - 9.38 fF
-     - 7.54 fF
+     - 9.20 fF
+     - 7.50 fF
    * - leakage, A high
      - 325 pW
-     - 2.05 pW
+     - 2.04 pW
    * - leakage, A low
-     - 53.1 nW
-     - 407 nW
+     - 71.4 nW
+     - 540 nW
 
 The Verilog model's specify block takes each arc's delay at the first transition and the first
-load of its table, (A +=> Z) = (200.8, 286.5) ns from the tt_27C Liberty.
+load of its table, (A +=> Z) = (148.2, 230.7) ns from the tt_27C Liberty.
 
 VDDL presence flag
 ------------------
