@@ -1,9 +1,5 @@
-"""A converter with VDDL absent: its settled state, the margin ln R of BN, and the nominal current.
-
-Run by signoff as a command bench, once for each corner and mismatch sample, with the cell's name
-as its argument. One ngspice run takes the operating point of the sample, then holds BN at VDD/2
-and reads the currents of the devices on BN, then sets the kit's MOS mismatch deviations to zero
-and takes the nominal operating point, so that every figure of a sample comes from one draw."""
+"""A converter with VDDL absent, in one mismatch sample: its state, the margin ln R of BN and the
+nominal current of its corner, all from one draw."""
 
 import math
 import os
@@ -127,6 +123,7 @@ def deck(header, netlist, cell, vdd, deviations, scale, meters):
               f"print {name}_bn_held_v", *currents("_held", ("hold",))]
     for meter, _ in meters:
         lines += [f"let {name}_{meter}_pa = i(v.xdut.v{meter}) * 1e12", f"print {name}_{meter}_pa"]
+    # with the deviations at 0, reset reads the circuit again as the nominal cell of the corner
     lines += [f"alterparam {parameter}=0" for parameter in deviations]
     lines += ["reset", "op", f"let {name}_bn_nominal_v = v(xdut.{BN})",
               f"print {name}_bn_nominal_v", *currents("_nominal"), ".endc", ".end", ""]

@@ -1,9 +1,4 @@
-"""Lowest VDDL of a converter over seeded mismatch samples, on a 10 mV grid.
-
-At each grid value the swing bench runs over the samples through `signoff sim`, with the seeds of
-the sign-off rows, and a value counts as reached when every sample brings Z within 2% of VSS and
-of VDD 400 ns after each edge. The search steps up from the start until a value is reached, or
-down until one is not, and reports the lowest value reached whose step below is not."""
+"""Lowest VDDL of a converter over seeded mismatch samples, on a 10 mV grid."""
 
 import argparse
 import csv
@@ -76,9 +71,9 @@ def failing(levels, vdd):
 
 
 def search(count_failing, start_mv):
-    """The lowest grid value in mV at which count_failing gives 0, and {mV: failing} of every value run.
-
-    From start_mv it steps up while values fail, or down while they pass, MOST_STEPS at most."""
+    """The lowest grid value in mV at which count_failing gives 0 and the step below does not, and
+    {mV: failing} of every value run, stepping from start_mv up while values fail or down while
+    they pass."""
     counts = {start_mv: count_failing(start_mv)}
     step = GRID_STEP_MV if counts[start_mv] else -GRID_STEP_MV
     millivolts = start_mv

@@ -835,8 +835,10 @@ sits below its nominal level (0.97 V at ss_m40C), so at ss_m40C 24 samples excee
 the least ln R is 1.69. The bound stands, and the counts at -40 C go to the next review with that
 reason.
 
-The table comes from ``signoff run signoff/cordial_yield.toml`` on the sizes of this
-specification. A sample fails when it misses either bound.
+The table comes from a ``signoff run`` of the yield rows on the sizes of this specification, with
+the least ln R and the nominal current read from each sample's output, and the CI run below gave
+the same counts (71 samples with Z high and 337 over the current bound, of 16000). A sample fails
+when it misses either bound.
 
 .. list-table:: Power-down over 1000 samples at each corner
    :header-rows: 1
@@ -1003,7 +1005,14 @@ scale reaches the devices. ``signoff sim signoff/cordial_yield.toml powerdown --
 fs_27C_scaled --samples 1000`` made these figures in 81 s on 8 cores, and ``signoff/pending``
 lists both rows with their counts.
 
-CI_TIME_PARAGRAPH
+The yields cost CI time. In a run of ``.ci/run`` on a clean clone with 8 cores (49 minutes in
+all, 336 CPU-minutes), the spec check of ``signoff/cordial_yield.toml`` took 24 minutes for its
+17000 power-down samples, about 0.6 CPU-seconds each, and that of ``signoff/cordial.toml`` took
+20 minutes, most of it the 1500 transient runs of the swing and aim rows over 300 samples, about
+5 CPU-seconds each. The same rows over 30 samples had taken about 2 minutes. The yields therefore
+add about 42 minutes on 8 cores. On 2 cores that is about 2.5 hours, against the architecture's 20
+minutes on 2 cores, and a whole CI run there would pass CI's limit of 120 minutes.
+``signoff/pending`` lists the budget (budget/yield_ci_time).
 
 Comparison with sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
