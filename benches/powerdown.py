@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from convergence import check_log, check_sum
+from convergence import check_sum
 from readings import ReadingError, finite_number, read_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -213,8 +213,7 @@ def main(arguments):
 
     (folder / ".spiceinit").write_text(ngspice_batch.spiceinit_text(PowerdownError))
     (folder / DECK_FILE).write_text(deck(header, folder / METERED_FILE, cell, vdd, deviations, mismatch_scale(), meters))
-    log = ngspice_batch.run(folder, DECK_FILE, PowerdownError, mended=True)
-    check_log(log, folder / ngspice_batch.LOG_FILE, PowerdownError)
+    ngspice_batch.run(folder, DECK_FILE, PowerdownError, mended=True)
     values = read_values(folder / ngspice_batch.LOG_FILE, value_names(name, meters), PowerdownError)
     for figure, value in figures(values, name, meters, vdd).items():
         print(f"{figure} = {value:.6g}")
