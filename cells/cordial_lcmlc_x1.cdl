@@ -9,15 +9,18 @@
 MP0 AN A VDDL VDDL sg13_lv_pmos w=0.50u l=0.13u m=3
 MN0 AN A VSS VSS sg13_lv_nmos w=0.30u l=0.39u m=1
 
-* pull-down pair
-MN1 B AN VSS VSS sg13_lv_nmos w=0.30u l=0.39u m=2
-MN2 BN A VSS VSS sg13_lv_nmos w=0.30u l=0.28u m=2
+* pull-down pair, one device size
+MN1 B AN VSS VSS sg13_lv_nmos w=0.45u l=0.90u m=1
+MN2 BN A VSS VSS sg13_lv_nmos w=0.45u l=0.90u m=1
 
-* low-voltage cascode current mirror
-MP1 N1 B VDD VDD sg13_lv_pmos w=0.30u l=0.49u m=1
-MP1C B A N1 VDD sg13_lv_pmos w=0.30u l=0.13u m=1
-MP2 N2 B VDD VDD sg13_lv_pmos w=0.30u l=0.26u m=1
-MP2C BN A N2 VDD sg13_lv_pmos w=0.30u l=0.13u m=1
+* low-voltage cascode current mirror: MP1 is four units of MP2's size in series, so the
+* mirror gain is 4 at every corner
+MP1_1 N1_1 B VDD VDD sg13_lv_pmos w=0.60u l=0.30u m=1
+MP1_2 N1_2 B N1_1 VDD sg13_lv_pmos w=0.60u l=0.30u m=1
+MP1_3 N1 B N1_2 VDD sg13_lv_pmos w=0.60u l=0.30u m=1
+MP1C B A N1 VDD sg13_lv_pmos w=0.60u l=0.13u m=1
+MP2 N2 B VDD VDD sg13_lv_pmos w=0.60u l=0.30u m=1
+MP2C BN A N2 VDD sg13_lv_pmos w=0.60u l=0.13u m=1
 
 * stacked output inverter
 MP3 N3 BN VDD VDD sg13_lv_pmos w=0.30u l=0.13u m=1

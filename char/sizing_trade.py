@@ -32,7 +32,7 @@ WAVE_FILE = "wave.txt"
 NOTE = "schematic runs without wiring parasitics"
 
 # MN1 sizes
-LENGTHS_UM = (0.26, 0.39, 0.52)
+LENGTHS_UM = (0.60, 0.90, 1.20)
 WIDTHS_UM = tuple(round(0.15 + 0.05 * step, 2) for step in range(10))
 
 # fractional multipliers scale MN1's drive far below what a drawn device at the chosen L gives,

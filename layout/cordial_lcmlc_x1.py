@@ -5,7 +5,10 @@ its tie, MN0, then the output NMOS MN3C and MN3. Upper half: the mirror and casc
 left VDD NWell, the output PMOS in the right VDD NWell on the gates of the output NMOS. A strip
 of VDD NWell under the VDD rail joins both wells and carries the well tie over the island.
 
-Every width, length and finger count comes from SIZES, and the cell width follows.
+Every width, length and finger count comes from SIZES, and the cell width follows. MN1 and MN2
+are one device size, and so are MP2 and each unit of MP1, which is a stack of MP2-sized units in
+series. The mirror gain and the ratio of the two pull-downs are then counts, which every process
+corner and temperature keeps, where a ratio of unlike lengths moves with the corner.
 """
 
 import math
@@ -16,18 +19,18 @@ from devices import Strip, device_items, grid, poly_pad, via1
 from template import RowCell, TemplateError, prims
 
 NAME = "cordial_lcmlc_x1"
-MAX_SITES = 23
+MAX_SITES = 25
 
 # w per finger and l in um, from the sizing study in doc/spec.rst
 SIZES = {
     "MP0": {"w": 0.50, "l": 0.13, "nf": 3},
     "MN0": {"w": 0.30, "l": 0.39, "nf": 1},
-    "MN1": {"w": 0.30, "l": 0.39, "nf": 2},
-    "MN2": {"w": 0.30, "l": 0.28, "nf": 2},
-    "MP1": {"w": 0.30, "l": 0.49, "nf": 1},
-    "MP1C": {"w": 0.30, "l": 0.13, "nf": 1},
-    "MP2": {"w": 0.30, "l": 0.26, "nf": 1},
-    "MP2C": {"w": 0.30, "l": 0.13, "nf": 1},
+    "MN1": {"w": 0.45, "l": 0.90, "nf": 1},
+    "MN2": {"w": 0.45, "l": 0.90, "nf": 1},
+    "MP1": {"w": 0.60, "l": 0.30, "nf": 1, "series": 3},
+    "MP1C": {"w": 0.60, "l": 0.13, "nf": 1},
+    "MP2": {"w": 0.60, "l": 0.30, "nf": 1},
+    "MP2C": {"w": 0.60, "l": 0.13, "nf": 1},
     "MP3": {"w": 0.30, "l": 0.13, "nf": 1},
     "MP3C": {"w": 0.30, "l": 0.13, "nf": 1},
     "MN3": {"w": 0.30, "l": 0.13, "nf": 1},
@@ -35,7 +38,9 @@ SIZES = {
 }
 
 # finger counts this floorplan routes; every other device has one
-FINGERS = {"MP0": (1, 2, 3, 4), "MN0": (1, 2), "MN1": (2,), "MN2": (2,)}
+FINGERS = {"MP0": (1, 2, 3, 4), "MN0": (1, 2), "MN1": (1, 2), "MN2": (1, 2)}
+# units in series this floorplan draws, for the one device that has them
+SERIES = {"MP1": range(1, 9)}
 
 # strip edges: NMOS Activ bottom, PMOS Activ top, island PMOS Activ top
 NMOS_BOTTOM = 0.50
@@ -61,12 +66,18 @@ A_PIN_REACH = 0.225
 
 def _check_sizes(sizes):
     for name, size in sizes.items():
-        if set(size) != {"w", "l", "nf"}:
-            raise TemplateError(f"{name}: sizes need w, l and nf")
+        keys = ["w", "l", "nf", "series"] if name in SERIES else ["w", "l", "nf"]
+        if set(size) != set(keys):
+            raise TemplateError(f"{name}: sizes need {', '.join(keys[:-1])} and {keys[-1]}")
         allowed = FINGERS.get(name, (1,))
         if size["nf"] not in allowed:
             raise TemplateError(f"{name}: {size['nf']} fingers are not drawn by this floorplan"
                                 f" (allowed {allowed})")
+        if name in SERIES and size["series"] not in SERIES[name]:
+            raise TemplateError(f"{name}: {size['series']} units in series are not drawn by this floorplan")
+    for pair in (("MN1", "MN2"), ("MP1", "MP2")):
+        if len({(sizes[name]["w"], sizes[name]["l"], sizes[name]["nf"]) for name in pair}) != 1:
+            raise TemplateError(f"{' and '.join(pair)} are units of one size")
     for group in (("MP1", "MP1C", "MP2", "MP2C"), ("MP3", "MP3C"), ("MN3", "MN3C")):
         if len({sizes[name]["w"] for name in group}) != 1:
             raise TemplateError(f"{', '.join(group)} share one Activ run and need one width")
@@ -98,20 +109,26 @@ class Floorplan:
         self.sizes = sizes
         s = sizes
 
-        # lower left: MN2 then MN1, VSS at both ends and between them
+        # lower left: MN2 then MN1, VSS at both ends; one finger each leaves two Activ runs
+        fingers = s["MN1"]["nf"]
         self.nmos = Strip("n", grid(EDGE_MARGIN), NMOS_BOTTOM, _chain([
-            device_items("MN2", "VSS", "BN", "A", s["MN2"]["w"], s["MN2"]["l"], 2),
-            device_items("MN1", "VSS", "B", "AN", s["MN1"]["w"], s["MN1"]["l"], 2),
+            device_items("MN2", "VSS", "BN", "A", s["MN2"]["w"], s["MN2"]["l"], fingers),
+            device_items("MN1", "VSS", "B", "AN", s["MN1"]["w"], s["MN1"]["l"], fingers,
+                         first="source" if fingers % 2 == 0 else "drain"),
         ]))
 
-        # upper left: the mirror between its cascodes
+        # upper left: the mirror between its cascodes, MP1's units on B side by side
+        mp1 = []
+        for unit in range(1, s["MP1"]["series"] + 1):
+            mp1 += [("gap",)] if mp1 else []
+            mp1.append(("gate", f"MP1.{unit}", "B", s["MP1"]["w"], s["MP1"]["l"]))
         self.pmos = Strip("p", grid(EDGE_MARGIN), PMOS_TOP, [
             ("col", "BN"),
             ("gate", "MP2C", "A", s["MP2C"]["w"], s["MP2C"]["l"]),
             ("gap",),
             ("gate", "MP2", "B", s["MP2"]["w"], s["MP2"]["l"]),
             ("col", "VDD"),
-            ("gate", "MP1", "B", s["MP1"]["w"], s["MP1"]["l"]),
+            *mp1,
             ("gap",),
             ("gate", "MP1C", "A", s["MP1C"]["w"], s["MP1C"]["l"]),
             ("col", "B"),
@@ -325,7 +342,7 @@ def _gates(cell, plan):
     bar_y0 = grid(nmos_top + dev.POLY_ACTIV_SPACE)
     last = nmos.columns[-1]
     plan.an_pad = poly_pad(cell, last.centre, bar_y0)
-    mn1 = [nmos.gates["MN1.1"], nmos.gates["MN1.2"]]
+    mn1 = [gate for name, gate in nmos.gates.items() if name.startswith("MN1.")]
     cell.rect("GatPoly", mn1[0].x0, bar_y0, grid(last.centre + 0.15), bar_y0 + dev.POLY_WIDTH)
     for gate in mn1:
         cell.rect("GatPoly", gate.x0, gate.y1, gate.x1, bar_y0 + dev.POLY_WIDTH)
@@ -334,7 +351,7 @@ def _gates(cell, plan):
     rail_y0 = grid(max(plan.an_pad[3] + dev.CONT_POLY_ENCLOSURE + dev.POLY_SPACE,
                        ISLAND_PMOS_TOP + dev.POLY_ACTIV_SPACE))
     rail_y1 = rail_y0 + dev.POLY_WIDTH
-    lower = [nmos.gates["MN2.1"], nmos.gates["MN2.2"]]
+    lower = [gate for name, gate in nmos.gates.items() if name.startswith("MN2.")]
     lower += list(plan.mp0.gates.values()) + list(plan.mn0.gates.values())
     upper = [pmos.gates["MP2C"], pmos.gates["MP1C"]]
     cell.rect("GatPoly", min(gate.x0 for gate in lower + upper), rail_y0,
@@ -353,12 +370,12 @@ def _gates(cell, plan):
     cell.signal_pin("A", plan.a_track - half, max(rows.PIN_BAND_Y[0], a_pad[1]),
                     plan.a_track + half, PIN_TOP)
 
-    # MP1 and MP2 on a bar under the VDD column
-    mp1, mp2 = pmos.gates["MP1"], pmos.gates["MP2"]
+    # MP1's units and MP2 on a bar under the VDD column
+    mirror = [gate for name, gate in pmos.gates.items() if name == "MP2" or name.startswith("MP1.")]
     b_bar_y1 = grid(pmos.runs[0][1] - dev.POLY_ACTIV_SPACE)
     b_bar_y0 = b_bar_y1 - dev.POLY_WIDTH
-    cell.rect("GatPoly", mp2.x0, b_bar_y0, mp1.x1, b_bar_y1)
-    for gate in (mp1, mp2):
+    cell.rect("GatPoly", min(gate.x0 for gate in mirror), b_bar_y0, max(gate.x1 for gate in mirror), b_bar_y1)
+    for gate in mirror:
         cell.rect("GatPoly", gate.x0, b_bar_y0, gate.x1, gate.y0)
     pad_size = dev.CONT + 2 * dev.CONT_POLY_ENCLOSURE
     plan.b_pad = poly_pad(cell, pmos.column("VDD").centre, b_bar_y0 - pad_size)

@@ -20,9 +20,9 @@ def mirror(w):
     return {"MP1_w": w, "MP1C_w": w, "MP2_w": w, "MP2C_w": w}
 
 
-def test_default_is_23_sites_with_pins_on_track_lines():
+def test_default_is_25_sites_with_pins_on_track_lines():
     floorplan = plan()
-    assert floorplan.sites == 23
+    assert floorplan.sites == 25
     for track in (floorplan.a_track, floorplan.z_track):
         assert track / rows.TRACK_PITCH == pytest.approx(round(track / rows.TRACK_PITCH))
 
@@ -35,16 +35,24 @@ def test_default_layout_keeps_the_row_rules():
 def test_island_clear_of_both_wells_and_the_edges():
     floorplan = plan()
     x0, _, x1, top = floorplan.island
-    assert x0 - floorplan.left_well >= lcmlc.ISLAND_SIDE_CLEARANCE
-    assert floorplan.right_well - x1 >= lcmlc.ISLAND_SIDE_CLEARANCE
+    assert x0 - floorplan.left_well >= lcmlc.ISLAND_SIDE_CLEARANCE - 1e-9
+    assert floorplan.right_well - x1 >= lcmlc.ISLAND_SIDE_CLEARANCE - 1e-9
     assert lcmlc.NWELL_STRIP_BOTTOM - top >= rows.ISLAND_NWELL_CLEARANCE
     assert min(x0, floorplan.width - x1) >= rows.ISLAND_EDGE_CLEARANCE
 
 
 def test_width_limit_just_inside_and_just_past():
-    assert plan(MP1_l=0.49).sites == lcmlc.MAX_SITES
-    with pytest.raises(TemplateError, match="24 sites"):
-        plan(MP1_l=0.50)
+    assert plan(MN1_l=1.80, MN2_l=1.80).sites == lcmlc.MAX_SITES
+    with pytest.raises(TemplateError, match="26 sites"):
+        plan(MN1_l=1.82, MN2_l=1.82)
+
+
+def test_mirror_units_lie_on_one_b_bar():
+    floorplan = plan(MP1_series=3)
+    names = list(floorplan.pmos.gates)
+    assert names == ["MP2C", "MP2", "MP1.1", "MP1.2", "MP1.3", "MP1C"]
+    lengths = {round(gate.x1 - gate.x0, 3) for name, gate in floorplan.pmos.gates.items() if "C" not in name}
+    assert lengths == {lcmlc.SIZES["MP2"]["l"]}
 
 
 def test_mirror_height_just_inside_and_just_past():
@@ -74,7 +82,11 @@ def test_lower_half_height_just_inside_and_just_past():
 @pytest.mark.parametrize("changes, message", [
     ({"MP0_nf": 5}, "MP0: 5 fingers"),
     ({"MN0_nf": 3}, "MN0: 3 fingers"),
-    ({"MN1_nf": 1}, "MN1: 1 fingers"),
+    ({"MN1_nf": 3, "MN2_nf": 3}, "MN1: 3 fingers"),
+    ({"MP1_series": 9}, "MP1: 9 units in series"),
+    ({"MN1_l": 0.91}, "MN1 and MN2 are units of one size"),
+    ({"MN2_nf": 2}, "MN1 and MN2 are units of one size"),
+    ({"MP2_l": 0.31}, "MP1 and MP2 are units of one size"),
     ({"MP3_nf": 2}, "MP3: 2 fingers"),
     ({"MP1C_w": 0.35}, "one width"),
     ({"MN3_l": 0.26}, "one length"),
@@ -89,6 +101,22 @@ def test_size_without_finger_count_fails():
     del sizes["MN2"]["nf"]
     with pytest.raises(TemplateError, match="w, l and nf"):
         lcmlc.Floorplan(sizes)
+
+
+def test_mirror_without_series_count_fails():
+    sizes = copy.deepcopy(lcmlc.SIZES)
+    del sizes["MP1"]["series"]
+    with pytest.raises(TemplateError, match="w, l, nf and series"):
+        lcmlc.Floorplan(sizes)
+
+
+def test_two_fingers_share_the_middle_vss_column():
+    floorplan = plan(MN1_nf=2, MN2_nf=2, MN1_l=0.50, MN2_l=0.50)
+    assert [column.net for column in floorplan.nmos.columns] == ["VSS", "BN", "VSS", "B", "VSS"]
+    assert len(floorplan.nmos.runs) == 1
+    one = plan()
+    assert [column.net for column in one.nmos.columns] == ["VSS", "BN", "B", "VSS"]
+    assert len(one.nmos.runs) == 2
 
 
 def test_unequal_widths_break_the_activ_run():

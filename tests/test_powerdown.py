@@ -241,8 +241,11 @@ def run_bench(folder, process="fs", seed=1, scale=None, netlist=None):
     return result, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
 
 
-# schematic samples at fs and 27 C: BN at 1.19 V and 0.615 V, and at 0.585 V and 0.328 V
-SEEDS = {2: True, 122: True, 37: False, 12: False}
+# schematic samples at fs and 27 C with the kit's mismatch times 3, because at the kit's own
+# mismatch the sizes flip no schematic sample among the first 200: BN at 1.19 V and 0.719 V, and
+# at 0.479 V and 0.025 V
+SCALE = 3
+SEEDS = {24: True, 99: True, 134: False, 6: False}
 
 
 @pytest.fixture(scope="module")
@@ -250,7 +253,7 @@ def samples(tmp_path_factory):
     folder = tmp_path_factory.mktemp("samples")
     found = {}
     for seed in SEEDS:
-        result, figures = run_bench(folder / f"seed_{seed}", seed=seed)
+        result, figures = run_bench(folder / f"seed_{seed}", seed=seed, scale=SCALE)
         assert result.returncode == 0, result.stderr
         held = re.search(r"(?m)^lcmlc_x1_ihold_held_pa = (\S+)$",
                          (folder / f"seed_{seed}" / ngspice_batch.LOG_FILE).read_text())
@@ -282,12 +285,12 @@ def test_nominal_current_matches_the_kit_without_mismatch(tmp_path, samples):
 
 
 def test_mismatch_scale_reaches_the_devices(tmp_path, samples):
-    low = samples[12]
+    low = samples[6]
     assert abs(low["lcmlc_x1_bn_v"] - low["lcmlc_x1_bn_nominal_v"]) > 0.3
-    result, near_zero = run_bench(tmp_path / "near_zero", seed=12, scale=1e-3)
+    result, near_zero = run_bench(tmp_path / "near_zero", seed=6, scale=1e-3)
     assert result.returncode == 0, result.stderr
     assert near_zero["lcmlc_x1_bn_v"] == pytest.approx(low["lcmlc_x1_bn_nominal_v"], abs=1e-3)
-    result, wider = run_bench(tmp_path / "wider", seed=12, scale=1.5)
+    result, wider = run_bench(tmp_path / "wider", seed=6, scale=1.5 * SCALE)
     assert result.returncode == 0, result.stderr
     assert wider["lcmlc_x1_ln_r"] < low["lcmlc_x1_ln_r"] < 0
 

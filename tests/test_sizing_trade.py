@@ -229,14 +229,14 @@ def test_variant_changes_mn1_only():
 
 
 def test_study_grid():
-    sizes = sizing_trade.variants((0.3, 0.39, 2.0))
+    sizes = sizing_trade.variants((0.45, 0.9, 1.0))
     keys = [(size["w_um"], size["l_um"], size["m"]) for size in sizes]
     assert len(keys) == len(set(keys)) == 66
-    assert {(0.3, length, 2.0) for length in (0.26, 0.39, 0.52)} <= set(keys)
-    assert {(width, 0.39, 2.0) for width in (0.15, 0.2, 0.45, 0.6)} <= set(keys)
+    assert {(0.45, length, 1.0) for length in (0.6, 0.9, 1.2)} <= set(keys)
+    assert {(width, 0.9, 1.0) for width in (0.15, 0.2, 0.4, 0.6)} <= set(keys)
     multipliers = sorted(size["m"] for size in sizes if size["scale"] == "multiplier")
-    assert multipliers[0] == pytest.approx(2 / 2 ** 9, rel=1e-3)
-    assert multipliers[-1] == pytest.approx(2 / 2 ** (1 / 6), rel=1e-3)
+    assert multipliers[0] == pytest.approx(1 / 2 ** 9, rel=1e-3)
+    assert multipliers[-1] == pytest.approx(1 / 2 ** (1 / 6), rel=1e-3)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -35,7 +35,7 @@ module cordial_lcmlc_x1 (
 );
     assign Z = A;
     specify
-        (A +=> Z) = (148.2, 230.7);
+        (A +=> Z) = (114.3, 204.8);
     endspecify
 endmodule
 `endcelldefine
