@@ -13,8 +13,8 @@ MN0 AN A VSS VSS sg13_lv_nmos w=0.30u l=0.39u m=1
 MN1 B AN VSS VSS sg13_lv_nmos w=0.45u l=0.90u m=1
 MN2 BN A VSS VSS sg13_lv_nmos w=0.45u l=0.90u m=1
 
-* low-voltage cascode current mirror: MP1 is four units of MP2's size in series, so the
-* mirror gain is 4 at every corner
+* low-voltage cascode current mirror: MP1 is three units of MP2's size in series, so the
+* mirror gain is 3 at every corner
 MP1_1 N1_1 B VDD VDD sg13_lv_pmos w=0.60u l=0.30u m=1
 MP1_2 N1_2 B N1_1 VDD sg13_lv_pmos w=0.60u l=0.30u m=1
 MP1_3 N1 B N1_2 VDD sg13_lv_pmos w=0.60u l=0.30u m=1
