@@ -35,7 +35,7 @@ module cordial_lcmlc_x1 (
 );
     assign Z = A;
     specify
-        (A +=> Z) = (114.3, 204.8);
+        (A +=> Z) = (150.8, 250.9);
     endspecify
 endmodule
 `endcelldefine
