@@ -16,7 +16,7 @@ doc/design_review.rst.
 |---|---|---|---|
 | cordial_fill_vddl_1 | filler that carries the VDDL track | 1 | built |
 | cordial_tap_vddl | VDDL strap landing with kit-style ties | 4 | built |
-| cordial_lcmlc_x1 | level converter, Z = A, A on VDDL and Z on VDD | 23 | built, sized and characterised at both CI corners |
+| cordial_lcmlc_x1 | level converter, Z = A, A on VDDL and Z on VDD | 25 | built, sized and characterised at both CI corners |
 | cordial_tiehi_vddl | constant 1 at the VDDL level on Y, no island | 5 | built, level bounded at both CI corners |
 
 The other cells of the library are not built yet. signoff/pending lists each of them, and every
