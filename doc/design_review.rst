@@ -68,17 +68,18 @@ finding, unless the case says that it was measured on this design.
      - the patch opens the gates in schematic and layout alike, and static-power rows judged in
        the settled state bound the A-high static power at the corner's ``vddl``
        (static_power_ahigh_tt, static_power_ahigh_ss) and the A-low current at the top of the
-       span (iref_top_tt, iref_top_ss). The VSS-tied patch is kept as a listed miss.
+       span (iref_top_tt, iref_top_ss). A patch with the gates tied to VSS is planted as well.
      - [[fault]] cascode_gate_open_tt on static_power_ahigh_tt and cascode_gate_open_ss on
        iref_top_ss (``tests/faults/cascode_gate_open.patch``), cascode_gate_joined_tt and
        cascode_gate_joined_ss on iref_top_tt and iref_top_ss
-       (``tests/faults/cascode_gate_joined.patch``, T4-3), and cascode_gate_vss
-       (``tests/faults/cascode_gate_vss.patch``) run and listed
-     - Met. The open-gate fault raises the A-high static power 5.2 times at tt_27C and 3.9 times
-       at ss_m40C and fails all four rows, and the joined one fails both rows at the top of the
-       span (T4-3, and Static current and power-down in the specification). The VSS-tied patch
-       leaves the A-low currents as they are and the A-high static power inside both bounds, and
-       stays a listed miss.
+       (``tests/faults/cascode_gate_joined.patch``, T4-3), and cascode_gate_vss on
+       static_power_ahigh_ss (``tests/faults/cascode_gate_vss.patch``)
+     - Met. On the re-centred sizes the open-gate fault raises the A-high static power 2.2 times at
+       tt_27C and 3.1 times at ss_m40C and fails all four rows, the joined one fails both rows at
+       the top of the span (T4-3), and the VSS-tied fault, which leaves the A-low currents as they
+       are, raises the A-high static power at ss_m40C to 7.16 pW against the 4.1 pW of
+       static_power_ahigh_ss, so its entry now points at that row and it is no longer a listed miss
+       (see Static current and power-down in the specification).
    * - DR5
      - A single lowest VDDL per corner, found on the x1, is too low for the x4 and for a CMLC
        whose Z is taken straight from the mirror, yet every cell runs at that one value.
@@ -119,8 +120,9 @@ finding, unless the case says that it was measured on this design.
        vddl_present with a recorded switching level
      - the power-down bench (VDDL at 0 V and ramping) at both CI corners over the seeded
        mismatch samples, and row powerdown_z_lcmlc_x1
-     - Open. The power-down state is judged as a yield over 1000 samples at every process corner
-       (T4-1), and the sizes of this tree fail it at all sixteen corners (see Power-down yield
+     - Partly met. The power-down state is judged as a yield over 1000 samples at every process
+       corner (T4-1), and the sizes of this tree, with the mirror gain and the pull-down ratio made
+       counts of matched units, hold it in all 16000 samples (see Power-down yield and Matched units
        in the specification). The locked row powerdown_z_lcmlc_x1 is met over its 30 samples at
        tt_27C. The ramping bench and the switching level of vddl_present are open, as
        ``signoff/pending`` lists.
@@ -168,10 +170,9 @@ finding, unless the case says that it was measured on this design.
        (the aim at tt_27C included), and the swing benches run over the same samples
      - the lowest-VDDL bench and the swing benches over the seeded samples, row
        vddl_min_typical and the swing rows
-     - Met for the recorded values, which hold over 300 samples at both CI corners (0.21 V at
-       tt_27C and 0.41 V at ss_m40C), with the swing rows over the same samples. The 0.20 V aim
-       at tt_27C is missed in 11 of the 300 samples and listed (T4-2, and Lowest VDDL in the
-       specification).
+     - Met. The recorded values hold over 300 samples at both CI corners (0.20 V at tt_27C and 0.40
+       V at ss_m40C), with the swing rows over the same samples, and the 0.20 V aim at tt_27C is met
+       in every sample (T4-2, and Lowest VDDL in the specification).
    * - R2-2
      - Each Liberty holds one VDDL per corner, but the characterised span reaches well above it,
        where the falling delay is much shorter and the A-low leakage much higher than the tables
@@ -267,9 +268,9 @@ finding, unless the case says that it was measured on this design.
      - powerdown_z_lcmlc_x1 over the samples at both CI corners, kept met after any resize, and
        added at the hot corners
      - the power-down row over the samples, and the later work on the views at the hot corners
-     - Not met, and its earlier state was wrong. It was recorded as met over 30 samples at
-       tt_27C and ss_m40C, which cannot see the tail that T4-1 found. The power-down state is
-       now judged over 1000 samples at every process corner, where these sizes fail (T4-1).
+     - Met. The power-down state is judged over 1000 samples at every process corner, ff_125C and
+       tt_150C included, which 30 samples at tt_27C and ss_m40C could not see, and the re-centred
+       sizes hold it there while converting from 0.20 V (T4-1, T4-2).
    * - T3-8
      - The A-low static current stays large for VDDL well above the span, so a near-threshold
        island with a wide bus held low draws a large current from VDD through the converters
@@ -289,10 +290,10 @@ finding, unless the case says that it was measured on this design.
        125 C and at tt 150 C, a scaled-sigma run, sizes re-centred by less mismatch
      - ``signoff/cordial_yield.toml`` with ``benches/powerdown.py``, run by ``make signoff`` in
        CI, and ``tests/test_powerdown.py``
-     - Open. The rows run in every CI run, and the sizes of this tree fail them at all sixteen
-       corners, Z in up to 18 samples of 1000 (fs_27C), as ``signoff/pending`` lists with the
-       counts (see Power-down yield in the specification). Re-centring the sizes is the next
-       issue.
+     - Met for the yield rows. Z stays below 0.12 V and the VDD current within 30 times the nominal
+       in all 1000 samples at each of the sixteen corners, with ln R at least 0.306 (fs_27C). The
+       scaled-sigma rows fail in 9 of 1000 samples at fs_27C and stay listed in ``signoff/pending``
+       (see Power-down yield and Matched units in the specification).
    * - T4-2
      - Measured on this design, conversion at the recorded 0.20 V fails in a share of 300
        samples at tt_27C while all 30 pass, with rising-edge misses in the high tail of ln R and
@@ -302,10 +303,9 @@ finding, unless the case says that it was measured on this design.
        distribution
      - ``char/vddl_min_samples.py`` over the seeds of the sign-off rows, and the swing and aim
        rows over 300 samples
-     - Partly met. The recorded values are those over 300 samples, 0.21 V at tt_27C and 0.41 V
-       at ss_m40C, and every check of a corner runs there. At 0.20 V, 11 of the 300 samples at
-       tt_27C miss, and the aim rows are listed with that count (see Lowest VDDL in the
-       specification). The narrower distribution is the next issue.
+     - Met. With a narrower ln R and MN2 wider than before, the 0.20 V aim holds over the 300
+       samples at tt_27C, so the recorded VDDL there is 0.20 V, and every check of a corner runs at
+       its recorded value (see Lowest VDDL and Matched units in the specification).
    * - T4-3
      - Both cascode gates joined on one floating net settle near 0.75 V, and the A-high static
        power barely moves, so static_power_ahigh_tt cannot see it, while the A-low current at
@@ -314,10 +314,10 @@ finding, unless the case says that it was measured on this design.
      - a second open-gate patch with entries on iref_top_tt and iref_top_ss
      - ``tests/faults/cascode_gate_joined.patch`` with [[fault]] cascode_gate_joined_tt and
        cascode_gate_joined_ss
-     - Met. The joined gate settles near 0.75 V with A high, the A-high static power falls a
-       little (311 pW against 325 pW at tt_27C), and the A-low current at the top of the span
-       falls to 39.5 nA at tt_27C and 0.396 nA at ss_m40C. Both entries are caught in every CI
-       run (see Static current and power-down in the specification).
+     - Met. The joined gate throttles both cascodes alike, the A-high static power falls a little
+       (561 pW against 593 pW at tt_27C), and the A-low current at the top of the span falls to 89.5
+       nA at tt_27C and 1.22 nA at ss_m40C. Both entries are run in every CI run (see Static current
+       and power-down in the specification).
    * - T4-4
      - Z at most 0.12 V passes samples whose BN sits near mid-rail with the output stack
        conducting, which draw hundreds to thousands of times the median power-down current.
@@ -326,9 +326,10 @@ finding, unless the case says that it was measured on this design.
        nominal power-down current
      - row powerdown_ivdd_lcmlc_x1 at 30 times the nominal current, which the bench takes in
        the same run with the kit's mismatch set to 0
-     - Open. The row runs at every corner and fails in 4 to 70 samples of 1000. At -40 C it also
-       fails samples whose BN stays far above mid-rail, which the specification gives with its
-       reason for the next review (see Power-down yield).
+     - Met. The row runs at every corner and no sample exceeds it. With the earlier sizes it also
+       failed samples at -40 C whose BN stayed far above mid-rail, and with the matched units the
+       nominal BN sits at 1.16 V or more at every corner, so that case no longer arises (see
+       Power-down yield).
    * - T4-5
      - The sigma of ln R is 0.475 to 0.592 on the landed cell, not 0.4, so a 4.5-sigma tail
        needs a larger R than the plan gave, and 1000 passing samples at 1.5 times the mismatch
@@ -337,17 +338,16 @@ finding, unless the case says that it was measured on this design.
      - the measured sigma quoted, and the scaled run's bar stated as about 4.1 sigma
      - the margin rows (mean and sigma of ln R at every corner) and the scaled-sigma rows at
        fs_27C
-     - Met for the record: the sigma of ln R over 1000 samples is 0.333 (tt_150C) to 0.585
-       (fs_m40C) in the specification's table (see Power-down yield). The scaled rows run and
-       fail, as ``signoff/pending`` lists.
+     - Met for the record: the sigma of ln R over 1000 samples is 0.224 (tt_150C) to 0.394 (fs_m40C)
+       in the specification's table, against 0.333 to 0.585 for the earlier sizes (see Power-down
+       yield). The scaled rows run and fail in 9 samples, as ``signoff/pending`` lists.
    * - T4-6
      - The yield corners named in the plan left out ss and tt at 27 C and -40 C, and the landed
        cell fails at ss 27 C.
      - minor
      - every process at -40 C, 27 C and 125 C, and tt at 150 C
      - the sixteen corners of ``signoff/cordial_yield.toml``
-     - Met for the corners, which are all run, and open for the yield, which fails at ss_27C in
-       18 samples and at tt_27C in 21 samples of 1000 (T4-1).
+     - Met. All sixteen corners are run, and no sample fails at any of them (T4-1).
    * - T4-7
      - static_power_ahigh_tt was bounded by the paper's 412 pW, against the rule that the
        paper's figures are never pass marks.
@@ -355,6 +355,7 @@ finding, unless the case says that it was measured on this design.
      - the row is bounded by the datasheet's own value within a stated factor
      - row static_power_ahigh_tt at twice the design's 325 pW, and [[fault]]
        cascode_gate_open_tt on it
-     - Met. The row is bounded at 650 pW, twice the design's figure, for the same reason as the
-       bound at ss_m40C, and the open-gate fault fails it at 1683 pW (see Static current and
-       power-down in the specification). The paper's figure is quoted as context only.
+     - Met. The row is bounded at 650 pW, twice the earlier sizes' figure, for the same reason as
+       the bound at ss_m40C, the re-centred sizes draw 593 pW, and the open-gate fault fails it at
+       1306 pW (see Static current and power-down in the specification). The paper's figure is
+       quoted as context only.

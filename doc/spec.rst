@@ -205,23 +205,23 @@ cells:
      - VDDL
      - VDDL - Y
    * - tt_27C
-     - 0.21 V
-     - -0.361 mV
+     - 0.20 V
+     - -1.42 mV
    * - ss_m40C
-     - 0.41 V
-     - 0.0061 mV
+     - 0.40 V
+     - 0.0127 mV
 
 At tt_27C the gates of the converter's cascodes MP1C and MP2C, whose channels sit near 1 V, leak
-about 0.9 pA into A, which lifts Y above VDDL until MP1 carries the current back. The figure is
-therefore negative there, and the bench lists it in ``as_printed``. At ss_m40C that leakage is
-about 10 fA, and Y settles 6.1 uV below VDDL. MP1 conducts about 1.7 nS near VDDL at tt_27C, so
+about 2.4 pA into A, which lifts Y above VDDL until MP1 carries the current back. The figure is
+therefore negative there, and the bench lists it in ``as_printed``. At ss_m40C the converter
+draws about 30 fA from A instead, and Y settles 12.7 uV below VDDL. MP1 conducts about 1.7 nS near VDDL at tt_27C, so
 the 5 mV limit would take a load of about 8 pA. The [[cell]] entry of the sign-off
 configuration states Y's 1 as ``vddl - 0.005``, the same 5 mV. With no load, Y sits 18 uV below
 VDDL at tt_27C and 3.5 uV below it at ss_m40C (``char/characterise_tie.py``).
 
 The figure was compared once with a second simulation in ``tests/test_tie.py``. On the schematics
-at tt_27C and VDDL = 0.21 V, the bench gives -0.4386 mV. The converter alone with A held at VDDL
-pushes 0.896 pA into A, and the tie alone with that current fed into Y gives -0.4398 mV. Stand-in
+at tt_27C and VDDL = 0.20 V, the bench gives -1.658 mV. The converter alone with A held at VDDL
+pushes 2.437 pA into A, and the tie alone with that current fed into Y gives -1.672 mV. Stand-in
 cells of a 2 Mohm pull-up and a current source give I x R with either sign of the current.
 
 The Liberty gives the cell its area, the pg pins, pin Y with function "1" and related_power_pin
@@ -252,11 +252,11 @@ sizing study below.
    * - A
      - input
      - VDDL
-     - Metal1 on the track line x = 5.76
+     - Metal1 on the track line x = 7.68
    * - Z
      - output
      - VDD
-     - Metal1 on the track line x = 10.56
+     - Metal1 on the track line x = 11.52
    * - VDD, VSS
      - supply
      -
@@ -266,27 +266,31 @@ sizing study below.
      -
      - Metal2 track
 
-The cell is 23 sites (11.04 um) wide. In the lower half, one NMOS strip holds MN2 and MN1 from
-x = 0.20 to 3.36. The VDDL island runs from x = 4.73 to 7.62 and from y = 0.39 to 1.51 and holds
-MP0 with its first AN column facing MN1, and an n+ tie that drops a Via1 onto the VDDL track.
-MN0 and the output NMOS follow to the right. In the upper half, the mirror and its cascodes sit
-in the left VDD NWell and the output PMOS in the right one, on the same gates as the output NMOS,
-as in a kit inverter. A strip of VDD NWell under the VDD rail, from y = 3.36, joins the two wells
-and carries the well tie over the full width, 1.85 um above the island.
+The cell is 25 sites (12.00 um) wide. In the lower half, one NMOS strip holds MN2 and MN1 from
+x = 0.20 to 3.57 in two Activ runs, each a single finger with its VSS column at the outer end and
+its drain (BN, then B) at the inner one. The VDDL island runs from x = 5.57 to 8.46 and from
+y = 0.39 to 1.51 and holds MP0 with its first AN column facing MN1, and an n+ tie that drops a
+Via1 onto the VDDL track. MN0 and the output NMOS follow to the right. In the upper half, the
+mirror and its cascodes sit in the left VDD NWell on one Activ run: MP2C and MP2 left of the VDD
+column, then the three units of MP1 and MP1C. The output PMOS sit in the right VDD NWell, on the
+same gates as the output NMOS, as in a kit inverter. A strip of VDD NWell under the VDD rail,
+from y = 3.36, joins the two wells and carries the well tie over the full width, 1.85 um above
+the island.
 
-The width is set by the island and its clearances. The left VDD NWell ends 0.31 um past the
-mirror strip at x = 2.94, and the island keeps 1.80 um from it measured corner to corner, which
-puts its left edge at 4.73. MP0's three fingers and the tie make the island 2.89 um wide. The
-right VDD NWell starts 1.79 um past the island, which again leaves 1.80 um corner to corner, and
-the output stack follows. The NMOS strip and MN0 are shorter than the room they have, so they do
-not set the width. The floorplan allows up to 23 sites, and ``tests/test_lcmlc_layout.py`` checks
-an MP1 length just inside and just past that limit.
+The width is set by the mirror strip and the island's clearances. The left VDD NWell ends
+0.31 um past the mirror strip at x = 3.75, and the island keeps 1.80 um from it measured corner
+to corner, which puts its left edge at 5.57. MP0's three fingers and the tie make the island
+2.89 um wide. The right VDD NWell starts 1.79 um past the island, which again leaves 1.80 um
+corner to corner, and the output stack follows. The NMOS strip and MN0 are shorter than the room
+they have, so they do not set the width. The floorplan allows up to 25 sites, and
+``tests/test_lcmlc_layout.py`` checks a length of MN1 and MN2 just inside and just past that
+limit.
 
 Gates are joined in poly where the floorplan allows. MN2, MP0, MN0 and the cascodes share one A
-rail, which is contacted once, over a VDDL column of MP0, under the A pin. MN1's gates have their
+rail, which is contacted once, over a VDDL column of MP0, under the A pin. MN1's gate has its
 own bar, contacted over the VSS column at the right end of the NMOS strip, and that landing joins
-MP0's first AN column in Metal1. MP1 and MP2 share a bar under the VDD column, whose landing joins
-B in Metal1. BN and AN run on two Metal2 trunks at y = 1.345 and 1.795, BN next to the VDDL
+MP0's first AN column in Metal1. MP2 and the units of MP1 share a bar under the VDD column, whose
+landing joins B in Metal1. BN and AN run on two Metal2 trunks at y = 1.345 and 1.795, BN next to the VDDL
 track because the mirror current that charges it is far larger than the current of MP0 that
 charges AN. The A pin is reachable in Metal2 above y = 2.13.
 
@@ -373,43 +377,42 @@ Sizes
      - 0.13
      - 3
      - MP0 charges AN from VDDL after a falling edge of A. A PMOS is strongest at the minimum
-       length, the island's height allows 0.50 um, and a fourth finger would need a 24th site.
+       length, the island's height allows 0.50 um, and a fourth finger would need a 26th site.
    * - MN0
      - 0.30 x 1
      - 0.39
      - 1
      - Discharges AN. At \|VGS\| = 0.2 V one finger at 0.39 um carries about ten times the
        current of two at 0.13 um (width sweep, tt_27C).
-   * - MN1
-     - 0.30 x 2
-     - 0.39
-     - 2
-     - The reference current. 0.39 um gives twice the current of 0.26 um; more current gives no
-       lower VDDL, because MN1's gate then loads AN (see the trade). With VDDL absent it leaks
-       more than MN2, which holds BN high.
-   * - MN2
-     - 0.30 x 2
-     - 0.28
-     - 2
-     - Pulls BN down after a rising edge of A and sets the lowest VDDL over mismatch (see Input
-       inverter and MN2). Longer or wider than this, it outleaks the mirrored MN1 with VDDL
-       absent in some samples of the power-down row.
+   * - MN1, MN2
+     - 0.45 x 1
+     - 0.90
+     - 1
+     - One device size, so that the ratio of their leakages is a count at every corner (see
+       Matched units). MN1 carries the reference current and MN2 pulls BN down after a rising
+       edge of A. W/L = 0.5 gives the A-low current at the top of the span that iref_top_tt and
+       iref_top_ss ask for, and 0.45 um is near the widest whose leakage, drawn once through MP1
+       and three times through MP2 with A high, keeps the A-high static power under
+       static_power_ahigh_tt.
    * - MP1
-     - 0.30
-     - 0.49
+     - 0.60
+     - 3 x 0.30
      - 1
-     - The diode of the mirror. Longer than MP2, so the mirror copies MN1's current with a gain
-       above one, which helps BN high with VDDL absent. 0.49 um is the longest that keeps 23 sites.
+     - The diode of the mirror, three units of MP2's size in series, so that the mirror gain is
+       three at every corner.
    * - MP2
+     - 0.60
      - 0.30
-     - 0.26
      - 1
-     - The output side of the mirror, twice the minimum length for matching.
+     - The unit of the mirror. Its gate area sets the mismatch of the gain, and with MP1's
+       units it sets the capacitance of B, which slows the rising edge at the lowest VDDL (see
+       Matched units).
    * - MP1C, MP2C
-     - 0.30
+     - 0.60
      - 0.13
      - 1
-     - The cascodes stay on in both input states, so the minimum length.
+     - The cascodes stay on in both input states, so the minimum length, at the width of the
+       mirror's Activ run.
    * - MP3, MP3C, MN3, MN3C
      - 0.30
      - 0.13
@@ -428,8 +431,9 @@ through the mirror after a falling edge of A. ``char/sizing_trade.py`` resizes M
 the schematic (never the file itself), and at each corner's ``vddl`` measures the reference
 current from the operating point with A held low and the delays of Z at 1 MHz with 1 ns edges and
 100 fF, judged in the last of four periods. These are schematic runs without wiring. The data are
-in ``doc/data/sizing_trade.csv``. The last run made 132 ngspice runs in about 6 minutes on 8
-cores, beside other runs.
+in ``doc/data/sizing_trade.csv``. The last run made 132 ngspice runs in about 8 minutes on 6
+workers, beside other runs. The study resizes MN1 alone, while the layout keeps MN1 and MN2 one
+size (see Matched units), because the reference current and the falling delay rest on MN1.
 
 .. list-table:: MN1 against the reference current and the falling delay (A falling to Z falling)
    :header-rows: 1
@@ -439,124 +443,226 @@ cores, beside other runs.
      - falling delay
      - ss_m40C, 0.40 V: current
      - falling delay
-   * - 0.30 x 2, L = 0.26
-     - 21.4 nA
-     - 278 ns
-     - 133 nA
-     - 197 ns
-   * - 0.30 x 2, L = 0.39 (chosen)
-     - 44.3 nA
-     - 233 ns
-     - 339 nA
-     - 182 ns
-   * - 0.30 x 2, L = 0.52
-     - 59.3 nA
-     - 224 ns
-     - 475 nA
-     - 180 ns
-   * - 0.60 x 2, L = 0.39
-     - 85.6 nA
-     - 254 ns
-     - 839 nA
-     - 218 ns
+   * - 0.30 x 1, L = 0.90
+     - 37.3 nA
+     - 193 ns
+     - 301 nA
+     - 148 ns
+   * - 0.45 x 1, L = 0.60
+     - 46.3 nA
+     - 194 ns
+     - 441 nA
+     - 153 ns
+   * - 0.45 x 1, L = 0.90 (chosen)
+     - 51.8 nA
+     - 198 ns
+     - 490 nA
+     - 158 ns
+   * - 0.45 x 1, L = 1.20
+     - 51.3 nA
+     - 207 ns
+     - 481 nA
+     - 165 ns
+   * - 0.60 x 1, L = 0.90
+     - 67.3 nA
+     - 205 ns
+     - 690 nA
+     - 168 ns
    * - least that gives full swing
-     - 9.14 nA
-     - 344 ns
-     - 11.5 nA
-     - 352 ns
+     - 3.94 nA
+     - 357 ns
+     - 2.64 nA
+     - 356 ns
 
-At tt_27C the falling delay moves little across the table (224 ns to 254 ns). At ss_m40C it is
-shortest at about 0.4 times the chosen drive (163 ns at 139 nA) and grows again above that,
-because MN1's gate loads AN, which MP0 charges from VDDL. The chosen MN1 draws 4.8 times the
-least current at tt_27C and 30 times at ss_m40C, so the reference current is not what limits the
-lowest VDDL (see Input inverter and MN2). A smaller MN1 would save static power at ss_m40C, but
-MN1 must also leak more than MN2 with VDDL absent, which a shorter or narrower MN1 gives up. The
-least current found here, rounded up, is the lower bound of the project's rows iref_min_tt
-(10 nA) and iref_min_ss (12 nA). Their upper bounds iref_max_tt (90 nA) and iref_max_ss (680 nA)
-are twice the chosen current, rounded up, so a change of sizing that doubles the static power
-fails CI. One reference current of the study was compared
-with a separately written DC sweep of VDDL (105.9451 nA against 105.9459 nA, tt, 0.23 V), in
+At tt_27C the falling delay moves little across the table (193 ns to 207 ns). At ss_m40C it is
+shortest at about 0.22 times the chosen drive (136 ns at 113 nA) and grows again above that,
+because MN1's gate loads AN, which MP0 charges from VDDL. The chosen MN1 draws 13 times the
+least current at tt_27C and 186 times at ss_m40C, so the reference current is not what limits
+the lowest VDDL (see Matched units). A smaller MN1 would save static power, but its W/L also
+sets the A-low current at the top of the span, which rows iref_top_tt and iref_top_ss hold. The
+least current of the study on the earlier sizes (9.14 nA and 11.5 nA), rounded up, is the lower
+bound of the project's rows iref_min_tt (10 nA) and iref_min_ss (12 nA). Their upper bounds
+iref_max_tt (90 nA) and iref_max_ss (680 nA) are twice the current of the earlier sizes, rounded
+up, and the chosen sizes draw 51.7 nA and 490 nA. One reference current of the study is compared
+with a separately written DC sweep of VDDL at tt_27C and the corner's VDDL, within 1%, in
 ``tests/test_sizing_trade.py``.
 
-Input inverter and MN2
-~~~~~~~~~~~~~~~~~~~~~~
+Matched units
+~~~~~~~~~~~~~
 
-At the earlier sizes (MN2 at L = 0.26 um) 3 of the 30 samples at tt_27C missed full swing after a
-rising edge of A at 0.20 V. A deck that probes sample 9 on its extracted netlist shows AN at VSS
-within 200 ns of the edge, so the input inverter has switched, while BN falls through MN2 alone
-and is still at 0.58 V 400 ns after the edge (Z at 0.13 V). Z reaches 1.17 V only about 500 ns
-after the edge. MN2, not the input inverter, limits the rising edge at the lowest VDDL.
+With VDDL and A at 0 V, BN rests where MN2's leakage meets MN1's leakage copied through the
+mirror, and the margin of that state is ln R, with R = (mirror gain x MN1 leakage) / (MN2
+leakage) (see Power-down yield). The earlier sizes made both ratios of unlike devices: the gain
+from MP1 at L = 0.49 um against MP2 at 0.26 um, and MN1 at 0.39 um against MN2 at 0.28 um. The
+kit's reverse short-channel effect moves the threshold of a short device differently from that
+of a long one at each process corner and temperature, so each ratio, and with it the mean of
+ln R, moved by corner. A separately written deck that meters each device of the mirror and both
+pull-downs with BN held at VDD/2, on the kit's models without mismatch, gave these ratios at
+27 C:
 
-Each candidate below was drawn by the layout generator, extracted with ``make extract`` and run
-with ``signoff sim`` on the rows named, over the 30 seeded samples of the sign-off run. Z is the
-worst over the samples, with the number of failing samples in brackets.
-
-.. list-table:: Candidates, each a change from the earlier sizes
+.. list-table:: Mirror gain and leakage ratio of the pull-downs at 27 C, VDDL absent
    :header-rows: 1
 
-   * - change
-     - Z high, tt_27C, 0.20 V
-     - power-down Z, tt_27C
-     - power-down Z, ss_m40C
-   * - none (earlier sizes)
-     - 0.132 V (3)
-     - 4.28 mV
-     - 3.2 uV
-   * - MN0 W = 0.60 um
-     - 0.270 V (3)
-     - 4.39 mV
-     - 4.3 uV
-   * - MN0 L = 0.52 um
-     - 0.228 V (3)
-     - 4.34 mV
-     - 3.8 uV
-   * - MP0 two fingers
-     - 0.045 V (2), and Z low at 0.76 V in 1
-     - 68.8 mV
-     - 0.9 uV
-   * - MN2 W = 0.35 um
-     - 1.1999 V
-     - 39 uV
-     - 2.0 uV
-   * - MN2 W = 0.40 um
-     - 1.19998 V
-     - 1.41 mV
-     - 2.3 uV
-   * - MN2 W = 0.50 um
-     - 1.19999 V
-     - 0.941 V (2)
-     - 3.2 uV
-   * - MN2 L = 0.28 um (chosen)
-     - 1.1997 V
-     - 0.28 uV
-     - 1.7 uV
-   * - MN2 L = 0.30 um
-     - 1.1986 V
-     - 0.155 V (1)
-     - 1.2 uV
-   * - MN2 L = 0.39 um
-     - 1.2 V
-     - 1.20 V (1)
-     - 5.9 uV
+   * - process
+     - earlier sizes: gain
+     - MN1 / MN2
+     - lengths doubled, MP2 1.5 times wider: gain
+     - MN1 / MN2
+     - three units of one size: gain
+     - MN1 / MN2
+   * - tt
+     - 1.60
+     - 2.11
+     - 2.32
+     - 1.42
+     - 3.06
+     - 1.22
+   * - ss
+     - 1.54
+     - 2.46
+     - 2.67
+     - 1.57
+     - 3.13
+     - 1.23
+   * - ff
+     - 1.56
+     - 2.02
+     - 1.88
+     - 1.34
+     - 3.04
+     - 1.21
+   * - sf
+     - 2.28
+     - 2.32
+     - 2.42
+     - 1.52
+     - 3.30
+     - 1.25
+   * - fs
+     - 1.31
+     - 2.00
+     - 2.32
+     - 1.35
+     - 3.02
+     - 1.19
 
-Widening or lengthening MN0 and taking a finger off MP0 leave the failing samples in place. Every
-stronger MN2 converts from 0.20 V in all 30 samples, but MN2 also sets the power-down state, where
-its leakage works against MN1's leakage copied through the mirror. The margin is narrow, and the
-reverse short-channel effect makes length the finer step. In the candidates' runs the ss_m40C
-swing rows at 0.40 V passed, and the reference current moved by under 1%. MN2 at L = 0.28 um was
-chosen over W = 0.35 um because on the extracted netlist it keeps BN higher with VDDL absent (at
-least 0.90 V at tt_27C over four sets of 30 seeds, against 0.66 V), and because with the seeds of
-a third set the 0.35 um width missed the 0.20 V swing in one sample while 0.28 um passed in all.
-The cell stays at 23 sites.
+The middle columns are the review's probe with MN1, MN2, MP1 and MP2 at twice their length and
+MP2 and MP2C 1.5 times wider. Its gain is lowest at ff, where the fast PMOS narrows the gap
+between the thresholds of MP1 and MP2, and that is why the probe still flipped samples at ff
+27 C and ff -40 C while it closed the other corners. In the last columns MP2 is three parallel
+units of MP1's size (0.30 x 0.98 um) and MN1 and MN2 are alike (0.30 x 0.78 um, two fingers
+each). The gain is then the count, a little above it because MP2 works at a larger drain
+voltage than the diode, and MN1 leaks about 1.2 times MN2 because its drain sits higher. The
+deck is a study of this specification and is not kept in the project.
 
-The candidates above were judged over 30 samples, which cannot see a failure rate of a few
-percent. Over 300 samples the chosen sizes miss full swing at 0.20 V in 11 samples at tt_27C
-(see Lowest VDDL), and over 1000 samples their power-down state fails at every process corner
-(see Power-down yield). Both failures are opposite tails of one ratio of leakages (see Power-down
-yield), so a stronger MN2 only moves samples from one to the other. Lengthening MN1 to 0.52 um
-with MN2 at 0.30 um had kept Z low with VDDL absent on the schematic's 30 samples, and the settled
-bench now starts on the open-cascode fault of those sizes at ss_m40C (see Static current and
-power-down), but those sizes have not been judged over the yield rows.
+The sizes therefore make both ratios counts of one device size: MN1 and MN2 are one size, and
+MP1 is three units of MP2's size in series. The layout generator refuses sizes that break
+either pair. On the extracted cell the nominal ln R (``benches/powerdown.py`` with
+``mismatch_scale`` = 0) then spans 1.36 to 1.64 over the five processes at 27 C and 1.33 to
+1.42 at 125 C, against 0.97 to 1.65 and 0.83 to 1.20 for the earlier sizes. At -40 C it is
+higher, 1.72 at fs to 3.89 at sf, because the gate tunnelling of the cascode MP1C adds to MN1's
+leakage at B, is copied by the mirror, and outweighs the subthreshold leakage at the slow
+corners.
+
+The mismatch of ln R is that of the four devices of the ratio. In subthreshold, a threshold
+shift of sigma_Vth moves a current by sigma_Vth / (n Ut), and the kit gives sigma_Vth =
+3.9 mV um / sqrt(W L) for sg13_lv_nmos and 2.2 mV um / sqrt(W L) for sg13_lv_pmos, so a larger
+gate area narrows ln R. Four rows hold the size of MN1 and MN2 against it. The A-low current at
+the top of the span (iref_top_tt, iref_top_ss) needs a W/L of MN1 near 0.5 or more. The A-high
+static power (static_power_ahigh_tt) is MN1's leakage times one plus the gain, and the leakage
+per um of width hardly falls with length in this kit. The rising edge at 0.20 V needs MN2's
+current against the mirror: after a rising edge of A, B relaxes towards VDD only as fast as the
+diode's own current charges it, and until then MP2 keeps pushing BN up, by a charge that grows
+with the gain and with the gate area of the mirror's units. A larger gain therefore widens the
+margin with VDDL absent and narrows the margin of the rising edge at the lowest VDDL.
+
+Each candidate below was judged on the yield rows over the sample counts of the sign-off runs
+(1000 samples at each of the sixteen process corners, 300 at 0.20 V), with the seeds that
+signoff uses. "Drawn" candidates were drawn by the layout generator and extracted with ``make
+extract``, "edited" ones changed the devices of the earlier extracted netlist. The runs called
+``benches/powerdown.py`` and ``benches/swing.sp`` directly with the header that signoff writes
+for each corner and seed. On the earlier sizes this gave signoff's own counts at fs_27C (18
+samples with Z high, 43 over the current bound, 48 failing). A change of sizes reorders the
+extracted devices and with them the draws, so the candidates are compared by counts and by the
+mean and sigma of ln R, not sample by sample. The static figures are nominal operating points,
+taken before ss_m40C moved to 0.40 V: at 0.20 V (tt_27C) and 0.41 V (ss_m40C) for the A-low
+current and the A-high static power, and at 0.41 V and 0.61 V for the top of the span.
+
+.. list-table:: Candidates
+   :header-rows: 1
+
+   * - candidate
+     - sites
+     - power-down, samples failing of 16000
+     - ln R at fs_27C, mean / sigma
+     - fs_27C at 1.5 times the mismatch, failing of 1000
+     - 0.20 V at tt_27C, failing of 300
+     - A-low current, tt_27C / ss_m40C (nA)
+     - A-low current at the top of the span, tt_27C / ss_m40C (nA)
+     - A-high static power, tt_27C / ss_m40C (pW)
+   * - earlier sizes, drawn
+     - 23
+     - 359 (71 with Z high, 337 over the current bound), at every corner
+     - 0.967 / 0.479
+     - 78 with Z high, 106 over the current bound
+     - 11
+     - 44.3 / 450
+     - 3477 / 9196
+     - 325 / 2.0
+   * - lengths doubled, MP2 and MP2C 1.5 times wider, edited
+     - not drawn
+     - ff_27C 14, ff_m40C 46, fs_27C 3, tt_27C 3 (four corners run)
+     - 1.142 / 0.343
+     - not run
+     - not run
+     - 71.7 / 709 (iref_max_ss fails)
+     - 3041 / 6898
+     - 607 / 2.5
+   * - MN1 and MN2 0.30 x 1.20, mirror gain 4 with 0.50 x 0.30 units, edited
+     - not drawn
+     - not run
+     - not run
+     - not run
+     - 0
+     - 37.0 / 356
+     - 1274 / 3471 (iref_top_tt and iref_top_ss fail)
+     - 518 / 2.9
+   * - MN1 and MN2 0.30 x 1.60, mirror gain 4 with 0.60 x 0.30 units, drawn
+     - 26
+     - not run
+     - not run
+     - not run
+     - not run
+     - 35.2 / 331
+     - 1067 / 2948 (iref_top_tt and iref_top_ss fail)
+     - 507 / 3.2
+   * - MN1 and MN2 0.38 x 0.76, mirror gain 4 with 0.60 x 0.30 units, drawn
+     - 26
+     - 0
+     - 1.663 / 0.349
+     - 1 (over the current bound)
+     - 2
+     - 43.3 / 479
+     - 1970 / 5535
+     - 617 / 3.2
+   * - MN1 and MN2 0.45 x 0.90, mirror gain 3 with 0.60 x 0.30 units, drawn (chosen)
+     - 25
+     - 0
+     - 1.374 / 0.327
+     - 9 (3 with Z high, 8 over the current bound)
+     - 0
+     - 51.7 / 600
+     - 2153 / 6299
+     - 593 / 3.1
+
+MN2 limits the rising edge at the lowest VDDL. In the candidate with a mirror gain of 4, the two
+samples that miss at 0.20 V (144 and 238) have the weakest MN2 of the 300, 16.8 nA and 21.1 nA
+with A high and BN held at VDD/2 against a median of about 38 nA, and 400 ns after the edge BN
+is still at 0.54 V while B has risen only to 0.96 V. The chosen sizes take a gain of 3 and a
+wider MN2, which converts every sample from 0.20 V, at the cost of the scaled-sigma rows, which
+fail in 9 of 1000 samples where the gain of 4 fails in 1. The two margins pull the gain in
+opposite directions, and power-down at every corner and conversion from 0.20 V are both held
+only by the smaller gain.
 
 Static current and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -625,8 +731,8 @@ within 1 mV for Z, and each state's currents must sum to zero within ngspice's o
 tolerance (1 pA plus 1e-3 of the largest current). The bench prints the mean of the two starts,
 the static power (VDD and VDDL current times voltage) and the widest difference between the
 starts. On the design the settled currents equal those of the operating point within 0.01%. The
-gates left open by the planted fault settle where their tunnelling currents balance, about 0.86 V
-and 1.11 V with A low and 1.08 V and 0.38 V with A high at tt_27C. In a study with separately
+gates left open by the planted fault settle where their tunnelling currents balance, on the
+earlier sizes about 0.86 V and 1.11 V with A low and 1.08 V and 0.38 V with A high at tt_27C. In a study with separately
 written decks on the fault's extracted netlist, the two starts agreed within 0.1% after 0.1 s at
 tt_27C, while at ss_m40C the A-high VDD current still differed by 11% after 0.1 s and agreed
 within 0.05% after 1 s, which sets the length of the run.
@@ -643,92 +749,92 @@ within 0.05% after 1 s, which sets the length of the run.
      - VDD current, gates joined
    * - tt_27C
      - A low
-     - 0.21 V
-     - 59.5 nA
-     - 26.8 pA
-     - 42.7 nA
-     - 25.3 nA
+     - 0.20 V
+     - 51.7 nA
+     - 26.5 pA
+     - 41.8 nA
+     - 30.2 nA
    * - tt_27C
      - A high
-     - 0.21 V
-     - 265 pA
-     - 31.7 pA
-     - 1397 pA
-     - 253 pA
+     - 0.20 V
+     - 489 pA
+     - 31.4 pA
+     - 1083 pA
+     - 462 pA
    * - tt_27C
      - A low
-     - 0.41 V
-     - 3.48 uA
-     - 33.5 pA
-     - 631 nA
-     - 39.5 nA
+     - 0.40 V
+     - 1.94 uA
+     - 33.4 pA
+     - 914 nA
+     - 89.5 nA
    * - tt_27C
      - A high
-     - 0.41 V
-     - 260 pA
-     - 38.2 pA
-     - 1392 pA
-     - 253 pA
+     - 0.40 V
+     - 476 pA
+     - 37.8 pA
+     - 1078 pA
+     - 461 pA
    * - tt_27C
      - VDDL absent
      - 0 V
-     - 184 pA
-     - -0.147 pA
-     - 519 pA
-     - 208 pA
+     - 256 pA
+     - -0.103 pA
+     - 516 pA
+     - 380 pA
    * - ss_m40C
      - A low
-     - 0.41 V
-     - 450 nA
-     - 0.115 pA
-     - 44.9 nA
-     - 396 pA
+     - 0.40 V
+     - 490 nA
+     - 0.156 pA
+     - 87.4 nA
+     - 1.22 nA
    * - ss_m40C
      - A high
-     - 0.41 V
-     - 1.69 pA
-     - 0.017 pA
-     - 6.69 pA
-     - 1.57 pA
+     - 0.40 V
+     - 2.66 pA
+     - 0.016 pA
+     - 8.16 pA
+     - 2.06 pA
    * - ss_m40C
      - A low
-     - 0.61 V
-     - 9.20 uA
-     - 0.641 pA
-     - 47.1 nA
-     - 396 pA
+     - 0.60 V
+     - 5.85 uA
+     - 0.811 pA
+     - 93.8 nA
+     - 1.22 nA
    * - ss_m40C
      - A high
-     - 0.61 V
-     - 1.59 pA
+     - 0.60 V
+     - 2.14 pA
      - 0.021 pA
-     - 6.76 pA
-     - 1.57 pA
+     - 8.13 pA
+     - 2.06 pA
    * - ss_m40C
      - VDDL absent
      - 0 V
-     - 3.84 pA
-     - -0.021 pA
-     - 29.4 pA
-     - 202 pA
+     - 4.26 pA
+     - -0.013 pA
+     - 10.7 pA
+     - 45.5 pA
 
 A negative current flows out of the cell. With VDDL absent the VDDL pin carries the leakage of
-the island back into the source. The A-low current grows 58 times over the span at tt_27C and 20
+the island back into the source. The A-low current grows 38 times over the span at tt_27C and 12
 times at ss_m40C. The datasheet plot of static power in both input states up to VDDL = 0.90 V is
 not built yet.
 
 At the corner's own VDDL the reference current is limited by MN1, whose gate sees only VDDL, so
-the half-on cascodes of the open-gate fault still pass most of it at tt_27C (42.7 nA against
-59.5 nA). At ss_m40C it falls to 44.9 nA, still above the least current of the row iref_min_ss.
-The open gates show in the A-high static power, which the fault raises 5.2 times at tt_27C
-(1683 pW against 325 pW) and 3.9 times at ss_m40C (8.04 pW against 2.04 pW), and in the A-low
+the half-on cascodes of the open-gate fault still pass most of it at tt_27C (41.8 nA against
+51.7 nA). At ss_m40C it falls to 87.4 nA, still above the least current of the row iref_min_ss.
+The open gates show in the A-high static power, which the fault raises 2.2 times at tt_27C
+(1306 pW against 593 pW) and 3.1 times at ss_m40C (9.80 pW against 3.19 pW), and in the A-low
 current at the top of the span, where MN1 asks for microamps that the throttled cascodes cannot
-pass (5.5 times lower at tt_27C and 195 times lower at ss_m40C). With both gates joined on one
-floating net (``tests/faults/cascode_gate_joined.patch``) the gate settles near 0.75 V with A
-high, both cascodes are throttled alike, and the mirror stays balanced. The A-high static power
-then falls a little (311 pW at tt_27C, 1.89 pW at ss_m40C), while the A-low current at the top of
-the span falls 88 times at tt_27C (39.5 nA) and about 23000 times at ss_m40C (0.396 nA). Four
-project rows bound these figures, each for a reason of its own:
+pass (2.1 times lower at tt_27C and 62 times lower at ss_m40C). With both gates joined on one
+floating net (``tests/faults/cascode_gate_joined.patch``) both cascodes are throttled alike and
+the mirror stays balanced. The A-high static power then falls a little (561 pW at tt_27C,
+2.47 pW at ss_m40C), while the A-low current at the top of the span falls 22 times at tt_27C
+(89.5 nA) and about 4800 times at ss_m40C (1.22 nA). Four project rows bound these figures, each
+for a reason of its own:
 
 .. list-table::
    :header-rows: 1
@@ -738,36 +844,39 @@ project rows bound these figures, each for a reason of its own:
      - reason
    * - static_power_ahigh_tt
      - at most 650 pW
-     - twice the 325 pW of the chosen sizes at the corner's ``vddl``, as for iref_max_tt, so that
-       a change that doubles the static power fails CI
+     - twice the 325 pW of the earlier sizes at the corner's ``vddl``, as for iref_max_tt, so that
+       a change that doubles the static power fails CI; the chosen sizes draw 593 pW
    * - static_power_ahigh_ss
      - at most 4.1 pW
-     - twice the 2.05 pW of the chosen sizes, as for iref_max_ss, for the same reason
+     - twice the 2.05 pW of the earlier sizes, as for iref_max_ss, for the same reason; the
+       chosen sizes draw 3.19 pW
    * - iref_top_tt
      - 1540 nA to 6160 nA
      - the datasheet gave the A-low current at the top of the span as 3.08 uA at 0.40 V, which
        must hold within a factor of 2, and the falling delay at the top of the span rests on it;
-       at the recorded 0.41 V it is 3.48 uA
+       the chosen sizes give 1.94 uA at 0.40 V
    * - iref_top_ss
      - 4250 nA to 17000 nA
-     - as iref_top_tt, for the datasheet's 8.51 uA at 0.60 V; at the recorded 0.61 V it is
-       9.20 uA
+     - as iref_top_tt, for the datasheet's 8.51 uA at 0.60 V; the chosen sizes give 5.85 uA
 
 The open-gate fault fails all four rows, and the joined one both iref_top rows. The [[fault]]
 entries cascode_gate_open_tt and cascode_gate_open_ss point at static_power_ahigh_tt and
 iref_top_ss, and cascode_gate_joined_tt and cascode_gate_joined_ss at iref_top_tt and
-iref_top_ss. In the sign-off run of this specification all four are caught (1683 pW, 47.1 nA,
-39.5 nA and 0.396 nA). The figures of the table come from ``signoff sim
+iref_top_ss. In the runs of the table each of the four fails the row of its entry (1306 pW,
+93.8 nA, 89.5 nA and 1.22 nA). The figures of the table come from ``signoff sim
 signoff/cordial.toml settled`` at each corner, on the design and on copies of the project with
-each patch applied and ``make cells extract`` run.
+each patch applied and ``make cells extract`` run. The two starts of the settled bench agree
+within 0.01% on every run of the table except the joined fault at ss_m40C, where the A-low VDD
+current differs by 0.62%, inside the bench's 1%.
 
 The planted fault cascode_gate_vss ties both cascode gates to VSS instead. The cascode gates see
 at most VDDL while their sources sit near 1 V, so both cascodes are fully on with the gates at A
-or at VSS. The A-low currents equal those of the design to six digits at both ends of the span.
-The A-high VDD current rises by 2.4% at tt_27C (272 pA against 265 pA) and by 47% at ss_m40C
-(2.49 pA against 1.69 pA), which leaves the A-high static power at 2.99 pW there, inside the
-4.1 pW of static_power_ahigh_ss. No static-power row can see that, and the fault stays a listed
-miss in ``signoff/pending``.
+or at VSS, and the A-low currents equal those of the design at both ends of the span. The A-high
+VDD current rises by 3.5% at tt_27C (506 pA against 489 pA), which leaves the A-high static power
+at 613 pW, inside static_power_ahigh_tt, but 2.2 times at ss_m40C (5.96 pA against 2.66 pA), where
+the A-high static power reaches 7.16 pW against the 4.1 pW of static_power_ahigh_ss. Its
+[[fault]] entry points at that row. With the earlier sizes the same fault raised it to 2.99 pW
+only, inside the bound, and stood as a listed miss.
 
 signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the locked
 row powerdown_z_lcmlc_x1 is judged there over its 30 samples, with the power-down bench of the
@@ -826,19 +935,20 @@ the rows without a Liberty. It cannot include the locked limits, whose kind is c
 repeats the 0.12 V bound of the locked row.
 
 The bound on the VDD current fails a sample whose BN sits near mid-rail while Z is still below
-0.12 V, with the output stack conducting. With BN held at VDD/2 the cell draws at least 63 times
-the nominal current of its corner in every sample of the run below (the least at fs_125C, 70 at
-ff_125C and 97 at tt_150C, far more at 27 C and -40 C), so the bound of 30 leaves a factor of 2
-for a BN a little off mid-rail. At -40 C the same bound also fails samples whose BN stays well
-above mid-rail. There the output stack's leakage rises about ten times for every 60 mV by which BN
-sits below its nominal level (0.97 V at ss_m40C), so at ss_m40C 24 samples exceed the bound while
-the least ln R is 1.69. The bound stands, and the counts at -40 C go to the next review with that
-reason.
+0.12 V, with the output stack conducting. With BN held at VDD/2 the cell draws at least 65 times
+the nominal current of its corner in every sample of the run below (the least at fs_125C, 87 at
+ff_125C and 96 at tt_150C, far more at 27 C and -40 C), so the bound of 30 leaves a factor of 2
+for a BN a little off mid-rail. With the earlier sizes the same bound also failed samples at
+-40 C whose BN stayed well above mid-rail, because the nominal BN sat at 0.97 V at ss_m40C and
+the output stack's leakage rises about ten times for every 60 mV that BN falls. With the matched
+units the nominal BN sits at 1.16 V or more at every corner, and no sample of the run draws more
+than 1.8 times the nominal current except at fs_m40C (18.5 times) and ff_m40C (9.8 times), in
+the sample of least ln R.
 
-The table comes from a ``signoff run`` of the yield rows on the sizes of this specification, with
-the least ln R and the nominal current read from each sample's output, and the CI run below gave
-the same counts (71 samples with Z high and 337 over the current bound, of 16000). A sample fails
-when it misses either bound.
+The table comes from the runs of the candidate table (see Matched units), which call
+``benches/powerdown.py`` with the header that signoff writes for each corner and seed, on the
+extracted netlist of the chosen sizes, with the least ln R and the nominal current read from
+each sample's output. A sample fails when it misses either bound.
 
 .. list-table:: Power-down over 1000 samples at each corner
    :header-rows: 1
@@ -853,160 +963,161 @@ when it misses either bound.
      - nominal VDD current
    * - tt_m40C
      - 0
-     - 43
-     - 43
-     - 2.167
-     - 0.528
-     - 0.324
-     - 14.84 pA
+     - 0
+     - 0
+     - 2.442
+     - 0.348
+     - 1.186
+     - 17.16 pA
    * - tt_27C
-     - 6
-     - 19
-     - 21
-     - 1.215
-     - 0.471
-     - -0.390
-     - 184.2 pA
+     - 0
+     - 0
+     - 0
+     - 1.437
+     - 0.321
+     - 0.381
+     - 255.5 pA
    * - tt_125C
-     - 5
-     - 9
-     - 12
-     - 0.976
-     - 0.357
-     - -0.246
-     - 11.42 nA
+     - 0
+     - 0
+     - 0
+     - 1.364
+     - 0.243
+     - 0.574
+     - 11.65 nA
    * - tt_150C
-     - 3
-     - 6
-     - 8
-     - 0.949
-     - 0.333
-     - -0.193
-     - 25.97 nA
+     - 0
+     - 0
+     - 0
+     - 1.357
+     - 0.224
+     - 0.629
+     - 24.76 nA
    * - ss_m40C
      - 0
-     - 24
-     - 24
-     - 3.433
-     - 0.482
-     - 1.693
-     - 3.835 pA
+     - 0
+     - 0
+     - 3.528
+     - 0.347
+     - 2.258
+     - 4.257 pA
    * - ss_27C
-     - 3
-     - 18
-     - 18
-     - 1.336
-     - 0.479
-     - -0.308
-     - 18.10 pA
+     - 0
+     - 0
+     - 0
+     - 1.504
+     - 0.320
+     - 0.430
+     - 39.09 pA
    * - ss_125C
-     - 3
-     - 9
-     - 10
-     - 1.044
-     - 0.363
-     - -0.183
-     - 1.841 nA
+     - 0
+     - 0
+     - 0
+     - 1.371
+     - 0.245
+     - 0.569
+     - 2.72 nA
    * - ff_m40C
-     - 3
-     - 38
-     - 38
-     - 1.618
-     - 0.557
-     - -0.285
-     - 66.75 pA
+     - 0
+     - 0
+     - 0
+     - 1.868
+     - 0.366
+     - 0.596
+     - 85.33 pA
    * - ff_27C
-     - 7
-     - 20
-     - 23
-     - 1.142
-     - 0.464
-     - -0.435
-     - 1.551 nA
+     - 0
+     - 0
+     - 0
+     - 1.410
+     - 0.321
+     - 0.371
+     - 1.518 nA
    * - ff_125C
-     - 5
-     - 7
-     - 10
-     - 0.939
-     - 0.346
-     - -0.262
-     - 58.56 nA
+     - 0
+     - 0
+     - 0
+     - 1.363
+     - 0.234
+     - 0.610
+     - 44.74 nA
    * - sf_m40C
      - 0
-     - 8
-     - 8
-     - 3.844
-     - 0.485
-     - 2.193
-     - 12.52 pA
+     - 0
+     - 0
+     - 3.899
+     - 0.333
+     - 2.709
+     - 19.17 pA
    * - sf_27C
      - 0
-     - 5
-     - 5
-     - 1.644
-     - 0.447
-     - 0.147
-     - 86.16 pA
+     - 0
+     - 0
+     - 1.653
+     - 0.301
+     - 0.628
+     - 136.4 pA
    * - sf_125C
-     - 2
-     - 4
-     - 4
-     - 1.198
-     - 0.349
-     - 0.021
-     - 5.522 nA
+     - 0
+     - 0
+     - 0
+     - 1.431
+     - 0.238
+     - 0.648
+     - 6.461 nA
    * - fs_m40C
-     - 6
-     - 70
-     - 70
-     - 1.427
-     - 0.585
-     - -0.607
-     - 16.36 pA
+     - 0
+     - 0
+     - 0
+     - 1.753
+     - 0.394
+     - 0.375
+     - 26.42 pA
    * - fs_27C
-     - 18
-     - 43
-     - 48
-     - 0.967
-     - 0.479
-     - -0.668
-     - 495.4 pA
+     - 0
+     - 0
+     - 0
+     - 1.374
+     - 0.327
+     - 0.306
+     - 580.2 pA
    * - fs_125C
-     - 10
-     - 14
-     - 17
-     - 0.832
-     - 0.360
-     - -0.403
-     - 24.56 nA
+     - 0
+     - 0
+     - 0
+     - 1.333
+     - 0.242
+     - 0.547
+     - 21.9 nA
 
-Every corner fails, in 4 (sf_125C) to 70 (fs_m40C) of its 1000 samples. At the hot corners the
-sigma of ln R is smaller but its mean is smaller still, and fs_27C has the most samples with Z
-high (18). The mean of ln R stands 2.0 (fs_27C) to 7.9 (sf_m40C) of its sigmas above zero, short
-of the 4.5 that would let a corner without failures run fewer samples, so every corner runs all
-1000. ``signoff/pending`` lists both rows with these counts, and the next issue re-centres the
-sizes.
+No sample fails at any corner. The least ln R of every corner comes from the same draw (seed
+173), 0.306 at fs_27C. The mean of ln R stands 4.2 (fs_27C) to 11.7 (sf_m40C) of its sigmas
+above zero. Twelve corners stand above the 4.5 that would let a corner without failures run 200
+samples, but fs_27C, ff_27C, tt_27C and fs_m40C stand below it, and every corner still runs all
+1000 samples.
 
 The margin was compared with a second method, the state of BN in the first operating point of
 the same samples. BN lies above VDD/2 where ln R is positive and below it where ln R is negative
-in all 16000 samples of the run, down to the closest, fs_27C sample 901, with ln R = 0.00088 and
-BN at 0.6006 V. ``tests/test_powerdown.py`` repeats the comparison on four schematic samples at
-fs_27C whose BN sits at 1.19 V, 0.615 V, 0.585 V and 0.328 V. It also checks that the current of
-the holding source equals the pull-down current less the pull-up current within 1%, that the
+in all 17000 samples of these runs and of the scaled run below, down to the closest, fs_27C
+sample 492 at 1.5 times the mismatch, with ln R = 0.0126 and BN at 0.617 V.
+``tests/test_powerdown.py`` repeats the comparison on four schematic samples at fs_27C with the
+kit's mismatch times 3, whose BN sits at 1.19 V, 0.698 V, 0.482 V and 0.020 V, because at the
+kit's own mismatch none of the first 200 schematic samples flips. It also checks that the current
+of the holding source equals the pull-down current less the pull-up current within 1%, that the
 nominal current equals that of a run with the kit's models without mismatch, and that a mismatch
 scale of 0.001 brings BN of a flipped sample to the nominal BN.
 
-The scaled-sigma rows hold the same bounds over 1000 samples at fs_27C, the corner with the most
-samples whose Z goes high, with every sg13g2_lv_*_mm deviation of the kit times 1.5 (the corner
+The scaled-sigma rows hold the same bounds over 1000 samples at fs_27C, the corner of least
+mean ln R over its sigma, with every sg13g2_lv_*_mm deviation of the kit times 1.5 (the corner
 fs_27C_scaled, whose parameter mismatch_scale the bench applies). No failure in 1000 such samples
-would show about 4.1 sigma at 95% confidence. With these sizes 78 samples go high and 106 exceed
-the current bound, and the sigma of ln R grows from 0.479 to 0.727, about 1.5 times, so the
-scale reaches the devices. ``signoff sim signoff/cordial_yield.toml powerdown --corner
-fs_27C_scaled --samples 1000`` made these figures in 81 s on 8 cores, and ``signoff/pending``
-lists both rows with their counts.
+would show about 4.1 sigma at 95% confidence. With these sizes 3 samples go high and 8 exceed the
+current bound (9 failing), and the sigma of ln R grows from 0.327 to 0.491, about 1.5 times, so
+the scale reaches the devices. The run of the candidate table made these figures, and
+``signoff/pending`` lists both rows with their counts. The candidate with a mirror gain of 4
+fails 1 sample here but misses conversion at 0.20 V (see Matched units).
 
-The yields cost CI time. In a run of ``.ci/run`` on a clean clone with 8 cores (49 minutes in
-all, 336 CPU-minutes), the spec check of ``signoff/cordial_yield.toml`` took 24 minutes for its
+The yields cost CI time. In a run of ``.ci/run`` on a clean clone with 8 cores, on the earlier
+sizes (49 minutes in all, 336 CPU-minutes), the spec check of ``signoff/cordial_yield.toml`` took 24 minutes for its
 17000 power-down samples, about 0.6 CPU-seconds each, and that of ``signoff/cordial.toml`` took
 20 minutes, most of it the 1500 transient runs of the swing and aim rows over 300 samples, about
 5 CPU-seconds each. The same rows over 30 samples had taken about 2 minutes. The yields therefore
@@ -1019,7 +1130,7 @@ Comparison with sg13g2_buf_1
 
 The bench ``benches/compare.sp`` runs cordial_lcmlc_x1 and the kit's sg13g2_buf_1 side by side
 under the paper's conditions of Section 4.1: 1 MHz, 1 ns edges, VDD at 1.2 V and the same load on
-both outputs. The converter's VDDL is the corner's ``vddl``, 0.21 V at tt_27C and 0.41 V at
+both outputs. The converter's VDDL is the corner's ``vddl``, 0.20 V at tt_27C and 0.40 V at
 ss_m40C, where the paper compares at 0.20 V. The buffer runs from VDD alone and its A swings to
 VDD. Both netlists are extracted.
 
@@ -1029,7 +1140,7 @@ each input state, halved. It includes the charge of the load. Static power is ta
 operating point with A held low and held high. ``benches/compare.py`` makes the figures, and it
 prints none when the fourth period's energy differs from the third's by more than 1%. The table
 was made with ``signoff sim signoff/cordial.toml compare --corner tt_27C --at cload=0,100f`` and
-the same command at ss_m40C. Each corner takes about 10 s.
+the same command at ss_m40C. Each corner takes about 16 s.
 
 .. list-table:: cordial_lcmlc_x1 and sg13g2_buf_1 at 1 MHz, extracted cells
    :header-rows: 1
@@ -1045,11 +1156,11 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - tt_27C
      - 0
      - cordial_lcmlc_x1
-     - 148
-     - 226
-     - 63.6
-     - 71.4
-     - 0.325
+     - 150
+     - 230
+     - 51.0
+     - 62.1
+     - 0.593
    * - tt_27C
      - 0
      - sg13g2_buf_1
@@ -1061,43 +1172,43 @@ the same command at ss_m40C. Each corner takes about 10 s.
    * - tt_27C
      - 100 fF
      - cordial_lcmlc_x1
-     - 167
-     - 232
-     - 113
-     - 71.4
-     - 0.325
+     - 169
+     - 236
+     - 105
+     - 62.1
+     - 0.593
    * - tt_27C
      - 100 fF
      - sg13g2_buf_1
      - 0.453
      - 0.396
-     - 78.9
+     - 78.8
      - 0.112
      - 0.0871
    * - ss_m40C
      - 0
      - cordial_lcmlc_x1
-     - 18.6
-     - 174
-     - -28.3
-     - 540
-     - 0.00204
+     - 16.6
+     - 203
+     - -39.7
+     - 588
+     - 0.00319
    * - ss_m40C
      - 0
      - sg13g2_buf_1
      - 0.230
      - 0.225
-     - 5.24
+     - 5.25
      - 0.00704
      - 0.00412
    * - ss_m40C
      - 100 fF
      - cordial_lcmlc_x1
-     - 29.9
-     - 176
-     - 43.2
-     - 540
-     - 0.00204
+     - 24.1
+     - 205
+     - 32.1
+     - 588
+     - 0.00319
    * - ss_m40C
      - 100 fF
      - sg13g2_buf_1
@@ -1107,16 +1218,20 @@ the same command at ss_m40C. Each corner takes about 10 s.
      - 0.00704
      - 0.00412
 
-The converter is 50 to 1500 times slower than the buffer. Its delay is set by the slow internal
-node BN rather than by the output stage, so 100 fF adds only 20 ns to the rising delay at tt_27C.
-Its A-low static power is the reference current of MN1, 640 times the buffer's at tt_27C. With A
-high it draws 0.325 nW at tt_27C. The paper gives 0.412 nW for its own converter in 45 nm, which
-is context and no bound.
+The converter is 40 to 1500 times slower than the buffer. Its delay is set by the slow internal
+node BN rather than by the output stage, so 100 fF adds only 18 ns to the rising delay at tt_27C.
+Its A-low static power is the reference current of MN1, 550 times the buffer's at tt_27C. With A
+high it draws 0.593 nW at tt_27C, nearly all of it MN1's leakage drawn once through MP1 and three
+times through MP2. The paper gives 0.412 nW for its own converter in 45 nm, which is context and
+no bound.
 
 The converter's energy at ss_m40C with no load is negative. After a falling edge of A, MP0 takes
-well over 100 ns to charge AN from 0.41 V at -40 C, and MN1 draws its reference current only
+well over 100 ns to charge AN from 0.40 V at -40 C, and MN1 draws its reference current only
 then. The A-low half period therefore draws less charge from VDD than the operating point gives,
-and the static share that the definition subtracts is larger than the static energy drawn.
+and the static share that the definition subtracts is larger than the static energy drawn. The
+same share makes the load look cheaper at tt_27C, where 100 fF adds 54 fJ to the converter's
+figure against the 72 fJ of C x VDD\ :sup:`2` / 2, because the heavier load delays the falling
+edge and with it the start of the reference current.
 
 The energy per transition was compared once with a hand calculation in ``tests/test_compare.py``.
 Stand-in cells of ideal switches, capacitors and supply currents that follow A run through the
@@ -1202,13 +1317,13 @@ Corners
    * - tt_27C
      - tt
      - 1.20 V
-     - 0.21 V
+     - 0.20 V
      - 27 C
      - CI
    * - ss_m40C
      - ss
      - 1.20 V
-     - 0.41 V
+     - 0.40 V
      - -40 C
      - CI
    * - ff_125C
@@ -1238,8 +1353,8 @@ extracted netlist, driven at 1 MHz with 1 ns edges and loaded with 100 fF, bring
 VSS and of VDD within 400 ns of every input edge. A value counts as reached only when the nominal
 netlist and every one of 300 seeded mismatch samples meet this, and the swing rows run over the
 same samples. The 0.20 V aim at tt_27C is judged the same way. Thirty samples cannot see a
-failure rate of a few percent: the sizes of this specification convert from 0.20 V at tt_27C in
-all 30 samples of the earlier rows and miss in 11 of 300.
+failure rate of a few percent: the earlier sizes converted from 0.20 V at tt_27C in all 30
+samples of the earlier rows and missed in 11 of 300.
 
 The bench ``benches/vddl_min.sp`` scans VDDL from 0.80 V down to 0.10 V in 10 mV steps on the
 nominal netlist. At each value it drives A between 0 and VDDL for three periods and reads Z
@@ -1265,31 +1380,31 @@ a level is missing or unreadable, or when nothing changes in 20 steps.
      - tt_27C
      - ss_m40C
    * - schematic, nominal
-     - 0.18 V
+     - 0.17 V
      - 0.38 V
    * - extracted, nominal (vddl_min bench)
-     - 0.19 V
-     - 0.39 V
+     - 0.18 V
+     - 0.38 V
    * - extracted, 300 seeded mismatch samples (recorded)
-     - 0.21 V
-     - 0.41 V
+     - 0.20 V
+     - 0.40 V
 
-One grid step below the recorded values, 11 of the 300 samples fail at tt_27C (0.20 V, samples
-101, 124, 127, 128, 144, 173, 181, 260, 266, 268 and 289) and 1 at ss_m40C (0.40 V, sample 144).
-The recorded values come from ``.venv/bin/python char/vddl_min_samples.py --config
-signoff/cordial.toml --corner tt_27C --samples 300 --start 0.20`` and the same at ss_m40C from
-0.40 V, on the layout of this specification's sizes after ``make extract``. Each search ran two
-grid values, in about 20 minutes on 8 cores shared with other runs. Both values moved up by 10 mV
-from the 30-sample values of the earlier records (0.20 V and 0.40 V), and every row at each
-corner runs at the new value. The nominal values come from the vddl_min bench, and the schematic
-values from the same bench with ``--schematic``.
+One grid step below the recorded values, 1 of the 300 samples fails at tt_27C (0.19 V, sample
+240) and 2 at ss_m40C (0.39 V, samples 168 and 292). The recorded values come from
+``.venv/bin/python char/vddl_min_samples.py --config signoff/cordial.toml --corner tt_27C
+--samples 300 --start 0.20`` and the same at ss_m40C from 0.40 V, on the layout of this
+specification's sizes after ``make extract``. Each search ran two grid values, in about 25 and
+9 minutes on 8 cores shared with other runs. The earlier sizes had reached 0.21 V and 0.41 V
+over the same samples, and every row at each corner runs at the new value. The nominal values
+come from the vddl_min bench, and the schematic values from the same bench with
+``--schematic``.
 
 The project's rows swing_low_lcmlc_x1_samples and swing_high_lcmlc_x1_samples hold the swing over
 the 300 samples at the corner's ``vddl``, at no load and at 100 fF. signoff draws the samples of
 a row that names no corners at tt_27C alone, so swing_low_lcmlc_x1_ss_samples and
 swing_high_lcmlc_x1_ss_samples hold the same swing over 300 samples at ss_m40C.
 vddl_aim_low_samples and vddl_aim_high_samples judge the 0.20 V aim at tt_27C over the same
-samples at 100 fF, and miss it. ``signoff/pending`` lists both with their counts.
+samples at 100 fF, and the re-centred sizes meet it in every sample.
 
 The bench was compared once with a separately written deck that drives A with a piecewise-linear
 source and takes a ten times finer step, at tt_27C and 0.20 V on the schematic. The levels of Z
@@ -1332,28 +1447,28 @@ comparison bench. Leakage is taken in both input states and the input capacitanc
 charge drawn over its swing with VDDL applied.
 
 In the run of this specification (``make commit-views``) the characterisation took 102 ngspice
-runs at each corner, 204 runs in 18 s on 8 cores shared with other runs. signoff's arcs check
-re-simulates one point of every table and the capacitance, leakage and energy, and all 18 items
+runs at each corner, 204 runs in about 20 s on 8 cores shared with other runs. signoff's arcs check
+re-simulates one point of every table and the capacitance, leakage and energy, and all 24 items
 agree at both corners in the sign-off run of this specification.
 
 .. list-table:: cordial_lcmlc_x1 in the Liberty, 1 ns transition
    :header-rows: 1
 
    * - figure
-     - tt_27C, 0.21 V
-     - ss_m40C, 0.41 V
+     - tt_27C, 0.20 V
+     - ss_m40C, 0.40 V
    * - capacitance of A
-     - 9.20 fF
-     - 7.50 fF
+     - 10.97 fF
+     - 8.75 fF
    * - leakage, A high
-     - 325 pW
-     - 2.04 pW
+     - 593 pW
+     - 3.19 pW
    * - leakage, A low
-     - 71.4 nW
-     - 540 nW
+     - 62.1 nW
+     - 588 nW
 
 The Verilog model's specify block takes each arc's delay at the first transition and the first
-load of its table, (A +=> Z) = (148.2, 230.7) ns from the tt_27C Liberty.
+load of its table, (A +=> Z) = (150.8, 250.9) ns from the tt_27C Liberty.
 
 VDDL presence flag
 ------------------

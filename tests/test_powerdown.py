@@ -242,10 +242,10 @@ def run_bench(folder, process="fs", seed=1, scale=None, netlist=None):
 
 
 # schematic samples at fs and 27 C with the kit's mismatch times 3, because at the kit's own
-# mismatch the sizes flip no schematic sample among the first 200: BN at 1.19 V and 0.719 V, and
-# at 0.479 V and 0.025 V
+# mismatch the sizes flip no schematic sample among the first 200: BN at 1.19 V and 0.698 V, and
+# at 0.482 V and 0.020 V
 SCALE = 3
-SEEDS = {24: True, 99: True, 134: False, 6: False}
+SEEDS = {174: True, 159: True, 163: False, 79: False}
 
 
 @pytest.fixture(scope="module")
@@ -285,12 +285,12 @@ def test_nominal_current_matches_the_kit_without_mismatch(tmp_path, samples):
 
 
 def test_mismatch_scale_reaches_the_devices(tmp_path, samples):
-    low = samples[6]
+    low = samples[79]
     assert abs(low["lcmlc_x1_bn_v"] - low["lcmlc_x1_bn_nominal_v"]) > 0.3
-    result, near_zero = run_bench(tmp_path / "near_zero", seed=6, scale=1e-3)
+    result, near_zero = run_bench(tmp_path / "near_zero", seed=79, scale=1e-3)
     assert result.returncode == 0, result.stderr
     assert near_zero["lcmlc_x1_bn_v"] == pytest.approx(low["lcmlc_x1_bn_nominal_v"], abs=1e-3)
-    result, wider = run_bench(tmp_path / "wider", seed=6, scale=1.5 * SCALE)
+    result, wider = run_bench(tmp_path / "wider", seed=79, scale=1.5 * SCALE)
     assert result.returncode == 0, result.stderr
     assert wider["lcmlc_x1_ln_r"] < low["lcmlc_x1_ln_r"] < 0
 

@@ -50,7 +50,7 @@ def test_internal_nets_leave_out_ports_and_ground():
 
 def test_internal_nets_of_the_schematic():
     schematic = (ROOT / "cells" / "cordial_lcmlc_x1.cdl").read_text()
-    assert settled.internal_nets(schematic) == ["an", "b", "bn", "n1", "n1_1", "n1_2", "n1_3", "n2", "n3", "n4"]
+    assert settled.internal_nets(schematic) == ["an", "b", "bn", "n1", "n1_1", "n1_2", "n2", "n3", "n4"]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -128,7 +128,7 @@ def test_missing_load_fails(tmp_path):
 # converter alone with A held at VDDL gives the current that it pushes into A, and the tie alone,
 # fed that current into Y, gives the level of Y.
 
-COMPARED_VDDL = 0.21
+COMPARED_VDDL = 0.20
 
 CONVERTER_ALONE = """* cordial_lcmlc_x1 with A held at VDDL
 .lib {models} mos_tt
