@@ -880,8 +880,9 @@ only, inside the bound, and stood as a listed miss.
 
 signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the locked
 row powerdown_z_lcmlc_x1 is judged there over its 30 samples, with the power-down bench of the
-next section. In the sign-off run of this specification Z stays below 0.3 uV at tt_27C over
-those samples. The power-down state at every process corner is judged by the yield rows.
+next section. In the runs of the power-down table Z stays below 0.07 uV at tt_27C over those
+samples (seeds 1 to 30) and below 0.32 uV over all 1000. The power-down state at every process
+corner is judged by the yield rows.
 
 Power-down yield
 ~~~~~~~~~~~~~~~~
