@@ -586,29 +586,36 @@ samples with Z high, 43 over the current bound, 48 failing). A change of sizes r
 extracted devices and with them the draws, so the candidates are compared by counts and by the
 mean and sigma of ln R, not sample by sample. The static figures are nominal operating points,
 taken before ss_m40C moved to 0.40 V: at 0.20 V (tt_27C) and 0.41 V (ss_m40C) for the A-low
-current and the A-high static power, and at 0.41 V and 0.61 V for the top of the span.
+current and the A-high static power, and at 0.41 V and 0.61 V for the top of the span. The
+lowest VDDL of the chosen sizes comes from ``char/vddl_min_samples.py`` (see Lowest VDDL), and
+its delays from ``benches/compare.sp`` at each corner's recorded VDDL (see Comparison with
+sg13g2_buf_1), and those of the earlier sizes from the same bench at 0.21 V and 0.41 V.
+Where a cell of the table says "not run", the candidate was set aside on the rows it failed or
+on the figures already in its row.
 
 .. list-table:: Candidates
    :header-rows: 1
 
    * - candidate
      - sites
-     - power-down, samples failing of 16000
+     - power-down, failing samples of 1000 at each corner
      - ln R at fs_27C, mean / sigma
      - fs_27C at 1.5 times the mismatch, failing of 1000
-     - 0.20 V at tt_27C, failing of 300
+     - lowest VDDL over 300 samples, tt_27C / ss_m40C
      - A-low current, tt_27C / ss_m40C (nA)
      - A-low current at the top of the span, tt_27C / ss_m40C (nA)
      - A-high static power, tt_27C / ss_m40C (pW)
+     - delay at the recorded VDDL, 100 fF, rising / falling, tt_27C / ss_m40C (ns)
    * - earlier sizes, drawn
      - 23
-     - 359 (71 with Z high, 337 over the current bound), at every corner
+     - 4 (sf_125C) to 70 (fs_m40C), 359 in all (71 with Z high)
      - 0.967 / 0.479
      - 78 with Z high, 106 over the current bound
-     - 11
+     - 0.21 V / 0.41 V
      - 44.3 / 450
      - 3477 / 9196
      - 325 / 2.0
+     - 167 / 232, 29.9 / 176
    * - lengths doubled, MP2 and MP2C 1.5 times wider, edited
      - not drawn
      - ff_27C 14, ff_m40C 46, fs_27C 3, tt_27C 3 (four corners run)
@@ -618,15 +625,17 @@ current and the A-high static power, and at 0.41 V and 0.61 V for the top of the
      - 71.7 / 709 (iref_max_ss fails)
      - 3041 / 6898
      - 607 / 2.5
+     - not run
    * - MN1 and MN2 0.30 x 1.20, mirror gain 4 with 0.50 x 0.30 units, edited
      - not drawn
      - not run
      - not run
      - not run
-     - 0
+     - 0 of 300 fail at 0.20 V, tt_27C; ss_m40C not run
      - 37.0 / 356
      - 1274 / 3471 (iref_top_tt and iref_top_ss fail)
      - 518 / 2.9
+     - not run
    * - MN1 and MN2 0.30 x 1.60, mirror gain 4 with 0.60 x 0.30 units, drawn
      - 26
      - not run
@@ -636,24 +645,27 @@ current and the A-high static power, and at 0.41 V and 0.61 V for the top of the
      - 35.2 / 331
      - 1067 / 2948 (iref_top_tt and iref_top_ss fail)
      - 507 / 3.2
+     - not run
    * - MN1 and MN2 0.38 x 0.76, mirror gain 4 with 0.60 x 0.30 units, drawn
      - 26
-     - 0
+     - 0 at every corner
      - 1.663 / 0.349
      - 1 (over the current bound)
-     - 2
+     - above 0.20 V (2 of 300 fail there) / not run
      - 43.3 / 479
      - 1970 / 5535
      - 617 / 3.2
+     - not run
    * - MN1 and MN2 0.45 x 0.90, mirror gain 3 with 0.60 x 0.30 units, drawn (chosen)
      - 25
-     - 0
+     - 0 at every corner
      - 1.374 / 0.327
      - 9 (3 with Z high, 8 over the current bound)
-     - 0
+     - 0.20 V / 0.40 V
      - 51.7 / 600
      - 2153 / 6299
      - 593 / 3.1
+     - 169 / 236, 24.1 / 205
 
 MN2 limits the rising edge at the lowest VDDL. In the candidate with a mirror gain of 4, the two
 samples that miss at 0.20 V (144 and 238) have the weakest MN2 of the 300, 16.8 nA and 21.1 nA
