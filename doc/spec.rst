@@ -582,7 +582,10 @@ signoff uses. "Drawn" candidates were drawn by the layout generator and extracte
 extract``, "edited" ones changed the devices of the earlier extracted netlist. The runs called
 ``benches/powerdown.py`` and ``benches/swing.sp`` directly with the header that signoff writes
 for each corner and seed. On the earlier sizes this gave signoff's own counts at fs_27C (18
-samples with Z high, 43 over the current bound, 48 failing). A change of sizes reorders the
+samples with Z high, 43 over the current bound, 48 failing). ``benches/powerdown.py`` refuses a
+run whose operating point did not converge, while the candidates' swing runs read the levels of
+Z without the log check of ``benches/swing.py``. Only the chosen sizes were judged at 0.20 V by
+signoff itself (see Lowest VDDL). A change of sizes reorders the
 extracted devices and with them the draws, so the candidates are compared by counts and by the
 mean and sigma of ln R, not sample by sample. The static figures are nominal operating points,
 taken before ss_m40C moved to 0.40 V: at 0.20 V (tt_27C) and 0.41 V (ss_m40C) for the A-low
