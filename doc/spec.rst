@@ -547,9 +547,8 @@ pull-downs with BN held at VDD/2, on the kit's models without mismatch, gave the
      - 1.19
 
 The middle columns are the review's probe with MN1, MN2, MP1 and MP2 at twice their length and
-MP2 and MP2C 1.5 times wider. Its gain is lowest at ff, where the fast PMOS narrows the gap
-between the thresholds of MP1 and MP2, and that is why the probe still flipped samples at ff
-27 C and ff -40 C while it closed the other corners. In the last columns MP2 is three parallel
+MP2 and MP2C 1.5 times wider. Its gain is lowest at ff (1.88 against 2.32 to 2.67), and that is
+why the probe still flipped samples at ff 27 C and ff -40 C while it closed the other corners. In the last columns MP2 is three parallel
 units of MP1's size (0.30 x 0.98 um) and MN1 and MN2 are alike (0.30 x 0.78 um, two fingers
 each). The gain is then the count, a little above it because MP2 works at a larger drain
 voltage than the diode, and MN1 leaks about 1.2 times MN2 because its drain sits higher. The
@@ -567,7 +566,7 @@ corners.
 The mismatch of ln R is that of the four devices of the ratio. In subthreshold, a threshold
 shift of sigma_Vth moves a current by sigma_Vth / (n Ut), and the kit gives sigma_Vth =
 3.9 mV um / sqrt(W L) for sg13_lv_nmos and 2.2 mV um / sqrt(W L) for sg13_lv_pmos, so a larger
-gate area narrows ln R. Four rows hold the size of MN1 and MN2 against it. The A-low current at
+gate area narrows ln R. Three kinds of row hold the size of MN1 and MN2 against it. The A-low current at
 the top of the span (iref_top_tt, iref_top_ss) needs a W/L of MN1 near 0.5 or more. The A-high
 static power (static_power_ahigh_tt) is MN1's leakage times one plus the gain, and the leakage
 per um of width hardly falls with length in this kit. The rising edge at 0.20 V needs MN2's
@@ -576,18 +575,17 @@ diode's own current charges it, and until then MP2 keeps pushing BN up, by a cha
 with the gain and with the gate area of the mirror's units. A larger gain therefore widens the
 margin with VDDL absent and narrows the margin of the rising edge at the lowest VDDL.
 
-Each candidate below was judged on the yield rows over the sample counts of the sign-off runs
-(1000 samples at each of the sixteen process corners, 300 at 0.20 V), with the seeds that
-signoff uses. "Drawn" candidates were drawn by the layout generator and extracted with ``make
+Each candidate below was judged over the sample counts of the sign-off runs (1000 samples at a
+process corner, 300 at 0.20 V), with the seeds that signoff uses, at the corners its row names. "Drawn" candidates were drawn by the layout generator and extracted with ``make
 extract``, "edited" ones changed the devices of the earlier extracted netlist. The runs called
 ``benches/powerdown.py`` and ``benches/swing.sp`` directly with the header that signoff writes
 for each corner and seed. On the earlier sizes this gave signoff's own counts at fs_27C (18
 samples with Z high, 43 over the current bound, 48 failing). ``benches/powerdown.py`` refuses a
 run whose operating point did not converge, while the candidates' swing runs read the levels of
 Z without the log check of ``benches/swing.py``. Only the chosen sizes were judged at 0.20 V by
-signoff itself (see Lowest VDDL). A change of sizes reorders the
-extracted devices and with them the draws, so the candidates are compared by counts and by the
-mean and sigma of ln R, not sample by sample. The static figures are nominal operating points,
+signoff itself (see Lowest VDDL). A change of sizes reorders the extracted devices and with them
+the draws, so the candidates are compared by counts and by the mean and sigma of ln R, not
+sample by sample. The static figures are nominal operating points,
 taken before ss_m40C moved to 0.40 V: at 0.20 V (tt_27C) and 0.41 V (ss_m40C) for the A-low
 current and the A-high static power, and at 0.41 V and 0.61 V for the top of the span. The
 lowest VDDL of the chosen sizes comes from ``char/vddl_min_samples.py`` (see Lowest VDDL), and
