@@ -2,7 +2,11 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/cordial.toml
 YIELD_CONFIG := signoff/cordial_yield.toml
-CELLS := cordial_fill_vddl_1 cordial_tap_vddl cordial_lcmlc_x1 cordial_tiehi_vddl
+CELLS := $(shell python3 layout/cell_table.py)
+CONVERTERS := $(shell python3 layout/cell_table.py --kind converter)
+ifeq ($(CELLS),)
+$(error the cell table cells/table.txt cannot be read, see the line above)
+endif
 GDS := $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:

@@ -8,7 +8,6 @@ from convergence import check_log_file
 from readings import ReadingError, read_values
 
 LOG_FILE = "run.log"
-CONVERTERS = ["lcmlc_x1"]
 PERIODS = ["second", "third"]
 
 
@@ -19,16 +18,18 @@ def worst_levels(values, converter):
     return max(lows), min(highs)
 
 
-def main():
+def main(converters):
+    if not converters:
+        raise ReadingError("name the converters that the deck holds, as lcmlc_x1")
     if "SIGNOFF_DIR" not in os.environ:
         raise ReadingError("SIGNOFF_DIR must be set, as signoff sets it for a post script")
-    names = [f"{converter}_z_{level}_{period}" for converter in CONVERTERS
+    names = [f"{converter}_z_{level}_{period}" for converter in converters
              for level in ("low", "high") for period in PERIODS]
     log = Path(os.environ["SIGNOFF_DIR"]) / LOG_FILE
     check_log_file(log)
     values = read_values(log, names)
 
-    levels = {converter: worst_levels(values, converter) for converter in CONVERTERS}
+    levels = {converter: worst_levels(values, converter) for converter in converters}
     for converter, (low, high) in levels.items():
         print(f"{converter}_z_low_v = {low:.6g}")
         print(f"{converter}_z_high_v = {high:.6g}")
@@ -36,6 +37,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except ReadingError as error:
         sys.exit(f"swing: {error}")

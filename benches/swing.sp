@@ -1,11 +1,16 @@
-* levels of Z of cordial_lcmlc_x1 400 ns after each edge of A at the corner's VDDL
+* levels of Z of every converter 400 ns after each edge of A at the corner's VDDL
+* written by benches/swing_decks.py
 .param period=1u edge=1n
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vddl}
 Va a 0 pulse(0 {vddl} 0 {edge} {edge} {period/2-edge} {period})
-Xdut a z vdd vddl 0 cordial_lcmlc_x1
-Cload z 0 {cload}
+Xlcmlc_x1 a z_lcmlc_x1 vdd vddl 0 cordial_lcmlc_x1
+Cload_lcmlc_x1 z_lcmlc_x1 0 {cload}
+Xlcmlc_x4 a z_lcmlc_x4 vdd vddl 0 cordial_lcmlc_x4
+Cload_lcmlc_x4 z_lcmlc_x4 0 {cload}
+Xcmlc_x1 a z_cmlc_x1 vdd vddl 0 cordial_cmlc_x1
+Cload_cmlc_x1 z_cmlc_x1 0 {cload}
 
 * with no load, Z rings by up to 1 mV at ss and -40 C under the trapezoidal rule at a 1 ns step.
 * The step is held to 0.2 ns to avoid it.
@@ -13,9 +18,17 @@ Cload z 0 {cload}
 
 * the first period lets the power-up state settle. Z is read in the second and third, because near
 * the limit the extracted cell can miss every other edge, and benches/swing.py keeps the worse reading.
-.meas tran lcmlc_x1_z_high_second find v(z) at=1.4u
-.meas tran lcmlc_x1_z_low_second find v(z) at=1.9u
-.meas tran lcmlc_x1_z_high_third find v(z) at=2.4u
-.meas tran lcmlc_x1_z_low_third find v(z) at=2.9u
+.meas tran lcmlc_x1_z_high_second find v(z_lcmlc_x1) at=1.4u
+.meas tran lcmlc_x1_z_low_second find v(z_lcmlc_x1) at=1.9u
+.meas tran lcmlc_x1_z_high_third find v(z_lcmlc_x1) at=2.4u
+.meas tran lcmlc_x1_z_low_third find v(z_lcmlc_x1) at=2.9u
+.meas tran lcmlc_x4_z_high_second find v(z_lcmlc_x4) at=1.4u
+.meas tran lcmlc_x4_z_low_second find v(z_lcmlc_x4) at=1.9u
+.meas tran lcmlc_x4_z_high_third find v(z_lcmlc_x4) at=2.4u
+.meas tran lcmlc_x4_z_low_third find v(z_lcmlc_x4) at=2.9u
+.meas tran cmlc_x1_z_high_second find v(z_cmlc_x1) at=1.4u
+.meas tran cmlc_x1_z_low_second find v(z_cmlc_x1) at=1.9u
+.meas tran cmlc_x1_z_high_third find v(z_cmlc_x1) at=2.4u
+.meas tran cmlc_x1_z_low_third find v(z_cmlc_x1) at=2.9u
 
 .end

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import subprocess
 import sys
@@ -14,7 +15,7 @@ sys.path.append(str(ROOT / "benches"))
 from readings import finite_number
 from vddl_min import GRID_STEP_MV, SWING_MARGIN
 
-BENCH = "swing"
+BENCH = "swing_{converter}"
 LOAD = "100f"
 ROWS = {"low": "swing_low_{converter}_samples", "high": "swing_high_{converter}_samples"}
 WHERE = re.compile(r"^(?P<corner>\S+)(?P<conditions>(?: \w+=\S+)*) sample (?P<sample>\d+)$")
@@ -87,16 +88,17 @@ def search(count_failing, start_mv):
     raise SearchError(f"no change between reached and missed in {MOST_STEPS} steps from {start_mv} mV")
 
 
-def run_sim(config, corner, samples, millivolts, converter, vdd):
+def run_sim(config, corner, samples, millivolts, converter, vdd, cores):
     vddl = millivolts / 1000
-    command = [*SIGNOFF, "sim", config, BENCH, "--corner", corner, "--samples", str(samples),
-               "--at", f"vddl={vddl:g}", "--at", f"cload={LOAD}"]
+    bench = BENCH.format(converter=converter)
+    out = ROOT / "build" / "vddl_min_samples" / f"{converter}_{corner}"
+    command = [*SIGNOFF, "sim", config, bench, "--corner", corner, "--samples", str(samples),
+               "--at", f"vddl={vddl:g}", "--at", f"cload={LOAD}", "--out", str(out), "-j", str(cores)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     broken = re.search(r"(?m)^.*runs failed.*$|^SIGNOFF (ERROR|FAIL).*$", result.stdout + result.stderr)
     if broken or result.returncode not in (0, 1):
         raise SearchError(f"{' '.join(command)} did not run: {(broken[0] if broken else result.stderr.strip())[:500]}")
-    name = Path(config).stem
-    values = ROOT / "build" / "signoff" / f"{name}.sim.{BENCH}" / "spec" / "values.csv"
+    values = out / "spec" / "values.csv"
     return failing(read_levels(values, converter, samples, corner, vddl), vdd)
 
 
@@ -108,6 +110,7 @@ def main(argv):
     parser.add_argument("--start", type=float, required=True, help="first VDDL in V, on the 10 mV grid")
     parser.add_argument("--converter", default="lcmlc_x1")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--cores", type=int, default=os.cpu_count(), help="cores for signoff sim")
     args = parser.parse_args(argv)
     start_mv = round(args.start * 1000)
     if abs(args.start * 1000 - start_mv) > 1e-6 or start_mv % GRID_STEP_MV:
@@ -118,7 +121,7 @@ def main(argv):
     found = {}
 
     def count_failing(millivolts):
-        found[millivolts] = run_sim(args.config, args.corner, args.samples, millivolts, args.converter, args.vdd)
+        found[millivolts] = run_sim(args.config, args.corner, args.samples, millivolts, args.converter, args.vdd, args.cores)
         print(f"{millivolts / 1000:.2f} V: {len(found[millivolts])} of {args.samples} samples miss full swing"
               + (f" (samples {' '.join(map(str, found[millivolts]))})" if found[millivolts] else ""), flush=True)
         return len(found[millivolts])

@@ -5,20 +5,30 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import cell_table
 from template import gds_folder
 
-CELLS = ["cordial_fill_vddl_1", "cordial_tap_vddl", "cordial_lcmlc_x1", "cordial_tiehi_vddl"]
+
+def build(row):
+    module = importlib.import_module(row["generator"])
+    if row["kind"] == "converter":
+        return module.build(row["name"])
+    return module.build()
 
 
 def main():
     parser = argparse.ArgumentParser(description="generate the CORDIAL layouts")
-    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default=str(gds_folder()))
     args = parser.parse_args()
-    for name in args.cells:
-        if name not in CELLS:
-            sys.exit(f"unknown cell {name}")
-        path = importlib.import_module(name).build().write(args.out)
+    try:
+        table = {row["name"]: row for row in cell_table.read()}
+    except cell_table.TableError as error:
+        sys.exit(f"build.py: error: {error}")
+    for name in args.cells or table:
+        if name not in table:
+            sys.exit(f"build.py: error: {name} is not in the cell table {cell_table.TABLE}")
+        path = build(table[name]).write(args.out)
         print(f"wrote {path}")
 
 

@@ -6,14 +6,16 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+import cell_table
 import kit_rows
 from rows import GDS, ROW_HEIGHT, SITE_WIDTH
 
-CLASSES = {
-    "cordial_fill_vddl_1": "CORE SPACER",
-    "cordial_fill_vddl_2": "CORE SPACER",
-    "cordial_tap_vddl": "CORE WELLTAP",
-}
+# LEF class by the kind of the cell table; every other kind is plain CORE
+KIND_CLASSES = {"filler": "CORE SPACER", "tap": "CORE WELLTAP"}
+
+
+def table_classes(path=cell_table.TABLE):
+    return {row["name"]: KIND_CLASSES.get(row["kind"], "CORE") for row in cell_table.read(path)}
 
 DIRECTIONS = {"A": "INPUT", "Z": "OUTPUT", "Y": "OUTPUT"}
 
@@ -188,7 +190,8 @@ def macro(path, classes, directions):
     return lines
 
 
-def lef_text(gds_paths, classes=CLASSES, directions=DIRECTIONS):
+def lef_text(gds_paths, classes=None, directions=DIRECTIONS):
+    classes = table_classes() if classes is None else classes
     if not gds_paths:
         raise LefError("no GDS given")
     lines = [
@@ -222,8 +225,8 @@ def main(argv=None):
         directions[pin] = direction
 
     try:
-        text = lef_text(args.gds, CLASSES, directions)
-    except LefError as error:
+        text = lef_text(args.gds, table_classes(), directions)
+    except (LefError, cell_table.TableError) as error:
         print(f"lef.py: error: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,14 +1,15 @@
-"""cordial_lcmlc_x1: the LCM level converter on the row template.
+"""The current-mirror level converters on the row template: layout and CDL of every variant.
 
 Floorplan, left to right. Lower half: MN2 and MN1 on one strip, the VDDL island with MP0 and
-its tie, MN0, then the output NMOS MN3C and MN3. Upper half: the mirror and cascodes in the
-left VDD NWell, the output PMOS in the right VDD NWell on the gates of the output NMOS. A strip
-of VDD NWell under the VDD rail joins both wells and carries the well tie over the island.
+its tie, MN0, then the output NMOS. Upper half: the mirror and its cascodes in the left VDD
+NWell, the output PMOS in the right VDD NWell on the gates of the output NMOS. A strip of VDD
+NWell under the VDD rail joins both wells and carries the well tie over the island.
 
-Every width, length and finger count comes from SIZES, and the cell width follows. MN1 and MN2
-are one device size, and so are MP2 and each unit of MP1, which is a stack of MP2-sized units in
-series. The mirror gain and the ratio of the two pull-downs are then counts, which every process
-corner and temperature keeps, where a ratio of unlike lengths moves with the corner.
+Every width, length and finger count comes from the variant's sizes, and the cell width
+follows. MN1 and MN2 are units of one device size, and so are MP2 and each unit of MP1, which
+is a stack of MP2-sized units in series. The mirror gain and the ratio of the two pull-downs
+are then counts, which every process corner and temperature keeps, where a ratio of unlike
+lengths moves with the corner.
 """
 
 import math
@@ -17,9 +18,6 @@ import devices as dev
 import rows
 from devices import Strip, device_items, grid, poly_pad, via1
 from template import RowCell, TemplateError, prims
-
-NAME = "cordial_lcmlc_x1"
-MAX_SITES = 25
 
 # w per finger and l in um, from the sizing study in doc/spec.rst
 SIZES = {
@@ -37,8 +35,29 @@ SIZES = {
     "MN3C": {"w": 0.30, "l": 0.13, "nf": 1},
 }
 
+# the x4 has four times the output stack, and four units each of MN2, MP2 and MP2C, so that
+# BN keeps the x1's edge rate under the larger gate load
+X4_SIZES = dict(SIZES, **{
+    "MN2": dict(SIZES["MN2"], nf=4),
+    "MP2": dict(SIZES["MP2"], nf=4),
+    "MP2C": dict(SIZES["MP2C"], nf=4),
+    **{name: {"w": 0.60, "l": 0.13, "nf": 2} for name in ("MP3", "MP3C", "MN3", "MN3C")},
+})
+
+# the reference: no cascodes, MP1 diode-connected, and an unstacked output inverter
+CMLC_SIZES = {name: size for name, size in SIZES.items() if name not in ("MP1C", "MP2C", "MP3C", "MN3C")}
+
+# footprint: a variant drawn in another's footprint keeps its width and its A and Z pins
+VARIANTS = {
+    "cordial_lcmlc_x1": {"sizes": SIZES, "cascodes": True, "stacked": True, "max_sites": 25},
+    "cordial_lcmlc_x4": {"sizes": X4_SIZES, "cascodes": True, "stacked": True, "max_sites": 36},
+    "cordial_cmlc_x1": {"sizes": CMLC_SIZES, "cascodes": False, "stacked": False, "max_sites": 25,
+                        "footprint": "cordial_lcmlc_x1"},
+}
+
 # finger counts this floorplan routes; every other device has one
-FINGERS = {"MP0": (1, 2, 3, 4), "MN0": (1, 2), "MN1": (1, 2), "MN2": (1, 2)}
+FINGERS = {"MP0": (1, 2, 3, 4), "MN0": (1, 2), "MN1": (1, 2), "MN2": (1, 2, 4), "MP2": (1, 2, 4),
+           "MP2C": (1, 2, 4), "MP3": (1, 2), "MP3C": (1, 2), "MN3": (1, 2), "MN3C": (1, 2)}
 # units in series this floorplan draws, for the one device that has them
 SERIES = {"MP1": range(1, 9)}
 
@@ -64,7 +83,11 @@ ISLAND_SIDE_CLEARANCE = 1.79
 A_PIN_REACH = 0.225
 
 
-def _check_sizes(sizes):
+def _check_sizes(sizes, cascodes, stacked):
+    needed = set(SIZES) - ({"MP1C", "MP2C"} if not cascodes else set()) \
+        - ({"MP3C", "MN3C"} if not stacked else set())
+    if set(sizes) != needed:
+        raise TemplateError(f"sizes need exactly {', '.join(sorted(needed))}")
     for name, size in sizes.items():
         keys = ["w", "l", "nf", "series"] if name in SERIES else ["w", "l", "nf"]
         if set(size) != set(keys):
@@ -76,14 +99,65 @@ def _check_sizes(sizes):
         if name in SERIES and size["series"] not in SERIES[name]:
             raise TemplateError(f"{name}: {size['series']} units in series are not drawn by this floorplan")
     for pair in (("MN1", "MN2"), ("MP1", "MP2")):
-        if len({(sizes[name]["w"], sizes[name]["l"], sizes[name]["nf"]) for name in pair}) != 1:
+        if len({(sizes[name]["w"], sizes[name]["l"]) for name in pair}) != 1:
             raise TemplateError(f"{' and '.join(pair)} are units of one size")
-    for group in (("MP1", "MP1C", "MP2", "MP2C"), ("MP3", "MP3C"), ("MN3", "MN3C")):
+    if sizes["MN2"]["nf"] % sizes["MN1"]["nf"]:
+        raise TemplateError("MN2 needs a whole number of MN1's units")
+    if sizes["MP1"]["nf"] != 1:
+        raise TemplateError("MP1: its units are drawn with one finger each")
+    groups = [[name for name in group if name in sizes]
+              for group in (("MP1", "MP1C", "MP2", "MP2C"), ("MP3", "MP3C"), ("MN3", "MN3C"))]
+    for group in groups:
         if len({sizes[name]["w"] for name in group}) != 1:
             raise TemplateError(f"{', '.join(group)} share one Activ run and need one width")
+    for group in (("MP2", "MP2C"), ("MP3", "MP3C", "MN3", "MN3C")):
+        if len({sizes[name]["nf"] for name in group if name in sizes}) != 1:
+            raise TemplateError(f"{', '.join(name for name in group if name in sizes)} need one finger count")
     for pmos, nmos in (("MP3", "MN3"), ("MP3C", "MN3C")):
-        if sizes[pmos]["l"] != sizes[nmos]["l"]:
+        if pmos in sizes and sizes[pmos]["l"] != sizes[nmos]["l"]:
             raise TemplateError(f"{pmos} and {nmos} share a gate and need one length")
+
+
+def gates_of(strip, device):
+    """The gates of one device on a strip, its fingers or series units included."""
+    return [gate for name, gate in strip.gates.items()
+            if name == device or name.startswith(device + ".")]
+
+
+def _mirror_items(s, cascodes):
+    """The mirror strip: MP2 (with MP2C) on the left, then VDD, MP1's units, MP1C and B."""
+    mp1 = []
+    for unit in range(1, s["MP1"]["series"] + 1):
+        mp1 += [("gap",)] if mp1 else []
+        mp1.append(("gate", f"MP1.{unit}", "B", s["MP1"]["w"], s["MP1"]["l"]))
+    mp2, fingers = s["MP2"], s["MP2"]["nf"]
+    if not cascodes:
+        return device_items("MP2", "VDD", "BN", "B", mp2["w"], mp2["l"], fingers,
+                            first="drain" if fingers % 2 else "source") + mp1 + [("col", "B")]
+    mp1 += [("gap",), ("gate", "MP1C", "A", s["MP1C"]["w"], s["MP1C"]["l"]), ("col", "B")]
+    mp2c = s["MP2C"]
+    if fingers == 1:
+        return [("col", "BN"), ("gate", "MP2C", "A", mp2c["w"], mp2c["l"]), ("gap",),
+                ("gate", "MP2", "B", mp2["w"], mp2["l"]), ("col", "VDD")] + mp1
+    # more fingers: the cascodes on a run of their own, so that the B bar under MP2 and MP1
+    # crosses no cascode gate; the N2 columns are joined on Metal2
+    return device_items("MP2C", "BN", "N2", "A", mp2c["w"], mp2c["l"], fingers) + [("break",)] \
+        + device_items("MP2", "VDD", "N2", "B", mp2["w"], mp2["l"], fingers) + mp1
+
+
+def _output_items(s, stacked, kind):
+    """The output stack: rail, then each finger's gates, Z in the middle of two fingers."""
+    rail, upper, lower = ("VSS", "MN3", "MN3C") if kind == "n" else ("VDD", "MP3", "MP3C")
+    fingers = s[upper]["nf"]
+    items = [("col", rail)]
+    for finger in range(1, fingers + 1):
+        tag = "" if fingers == 1 else f".{finger}"
+        pair = [("gate", upper + tag, "BN", s[upper]["w"], s[upper]["l"])]
+        if stacked:
+            pair += [("gap",), ("gate", lower + tag, "BN", s[lower]["w"], s[lower]["l"])]
+        items += pair if finger % 2 else pair[::-1]
+        items.append(("col", "Z" if finger % 2 else rail))
+    return items
 
 
 def _chain(groups):
@@ -104,43 +178,32 @@ def _nearest_track(x):
 
 
 class Floorplan:
-    def __init__(self, sizes):
-        _check_sizes(sizes)
+    def __init__(self, sizes, name="cordial_lcmlc_x1", cascodes=True, stacked=True, max_sites=25,
+                 footprint=None):
+        _check_sizes(sizes, cascodes, stacked)
+        self.name = name
         self.sizes = sizes
+        self.cascodes = cascodes
         s = sizes
 
         # lower left: MN2 then MN1, VSS at both ends; one finger each leaves two Activ runs
-        fingers = s["MN1"]["nf"]
         self.nmos = Strip("n", grid(EDGE_MARGIN), NMOS_BOTTOM, _chain([
-            device_items("MN2", "VSS", "BN", "A", s["MN2"]["w"], s["MN2"]["l"], fingers),
-            device_items("MN1", "VSS", "B", "AN", s["MN1"]["w"], s["MN1"]["l"], fingers,
-                         first="source" if fingers % 2 == 0 else "drain"),
+            device_items("MN2", "VSS", "BN", "A", s["MN2"]["w"], s["MN2"]["l"], s["MN2"]["nf"]),
+            device_items("MN1", "VSS", "B", "AN", s["MN1"]["w"], s["MN1"]["l"], s["MN1"]["nf"],
+                         first="source" if s["MN1"]["nf"] % 2 == 0 else "drain"),
         ]))
 
         # upper left: the mirror between its cascodes, MP1's units on B side by side
-        mp1 = []
-        for unit in range(1, s["MP1"]["series"] + 1):
-            mp1 += [("gap",)] if mp1 else []
-            mp1.append(("gate", f"MP1.{unit}", "B", s["MP1"]["w"], s["MP1"]["l"]))
-        self.pmos = Strip("p", grid(EDGE_MARGIN), PMOS_TOP, [
-            ("col", "BN"),
-            ("gate", "MP2C", "A", s["MP2C"]["w"], s["MP2C"]["l"]),
-            ("gap",),
-            ("gate", "MP2", "B", s["MP2"]["w"], s["MP2"]["l"]),
-            ("col", "VDD"),
-            *mp1,
-            ("gap",),
-            ("gate", "MP1C", "A", s["MP1C"]["w"], s["MP1C"]["l"]),
-            ("col", "B"),
-        ])
+        self.pmos = Strip("p", grid(EDGE_MARGIN), PMOS_TOP, _mirror_items(s, cascodes))
         self.left_well = grid(self.pmos.x1 + dev.NWELL_PACTIV_ENCLOSURE)
 
         # island: MP0 with AN on its left end, then the tie; the A pin sits over a VDDL column
         island_left = max(rows.ISLAND_EDGE_CLEARANCE,
                           self.nmos.x1 + dev.NWELL_NACTIV_SPACE,
-                          self.left_well + ISLAND_SIDE_CLEARANCE)
-        island_left = math.ceil(island_left / 0.01 - 1e-9) * 0.01
-        self._place_island(island_left)
+                          self.left_well + ISLAND_SIDE_CLEARANCE,
+                          footprint.island_start if footprint else 0)
+        self.island_start = math.ceil(island_left / 0.01 - 1e-9) * 0.01
+        self._place_island(self.island_start)
 
         # MN0 beside the island, AN column facing it
         mn0 = s["MN0"]
@@ -148,15 +211,15 @@ class Floorplan:
                          device_items("MN0", "VSS", "AN", "A", mn0["w"], mn0["l"], mn0["nf"],
                                       first="drain"))
 
-        # output stage: one column of shared gates
-        out_n = [("col", "VSS"), ("gate", "MN3", "BN", s["MN3"]["w"], s["MN3"]["l"]), ("gap",),
-                 ("gate", "MN3C", "BN", s["MN3C"]["w"], s["MN3C"]["l"]), ("col", "Z")]
-        out_p = [("col", "VDD"), ("gate", "MP3", "BN", s["MP3"]["w"], s["MP3"]["l"]), ("gap",),
-                 ("gate", "MP3C", "BN", s["MP3C"]["w"], s["MP3C"]["l"]), ("col", "Z")]
+        # output stage: gates shared by the NMOS and PMOS below them
         start = grid(max(self.island[2] + ISLAND_SIDE_CLEARANCE + dev.NWELL_PACTIV_ENCLOSURE,
                          self.mn0.x1 + dev.ACTIV_SPACE))
-        self.out_n = Strip("n", start, NMOS_BOTTOM, out_n)
-        self.out_p = Strip("p", start, PMOS_TOP, out_p)
+        if footprint:
+            # Z on the footprint's column, so that the pins match
+            offset = Strip("n", 0, NMOS_BOTTOM, _output_items(s, stacked, "n")).column("Z").centre
+            start = grid(max(start, footprint.out_n.column("Z").centre - offset))
+        self.out_n = Strip("n", start, NMOS_BOTTOM, _output_items(s, stacked, "n"))
+        self.out_p = Strip("p", start, PMOS_TOP, _output_items(s, stacked, "p"))
         self.right_well = grid(start - dev.NWELL_PACTIV_ENCLOSURE)
 
         z = self.out_n.column("Z").centre
@@ -164,10 +227,11 @@ class Floorplan:
         z_right = max(z + dev.CONT / 2 + dev.METAL_ENDCAP, self.z_track + dev.VIA1 / 2 + 0.01)
 
         self._check_heights()
-        right = max(self.out_p.x1 + EDGE_MARGIN, z_right + dev.M1_SPACE / 2)
+        right = max(self.out_p.x1 + EDGE_MARGIN, z_right + dev.M1_SPACE / 2,
+                    footprint.width if footprint else 0)
         self.sites = math.ceil(right / rows.SITE_WIDTH - 1e-9)
-        if self.sites > MAX_SITES:
-            raise TemplateError(f"{NAME} needs {self.sites} sites, more than {MAX_SITES}")
+        if self.sites > max_sites:
+            raise TemplateError(f"{name} needs {self.sites} sites, more than {max_sites}")
         self.width = grid(self.sites * rows.SITE_WIDTH)
 
     def _place_island(self, left):
@@ -233,9 +297,17 @@ class Floorplan:
         return BN_TRUNK_Y + dev.VIA1 / 2 + 0.12
 
 
-def build(sizes=None):
-    plan = Floorplan(dict(SIZES, **(sizes or {})))
-    cell = RowCell(NAME, plan.sites)
+def floorplan(name, sizes=None):
+    """The floorplan of a variant, with sizes changed where given."""
+    variant = dict(VARIANTS[name])
+    footprint = variant.pop("footprint", None)
+    variant["sizes"] = dict(variant["sizes"], **(sizes or {}))
+    return Floorplan(name=name, footprint=floorplan(footprint) if footprint else None, **variant)
+
+
+def build(name="cordial_lcmlc_x1", sizes=None):
+    plan = floorplan(name, sizes)
+    cell = RowCell(name, plan.sites)
     width = cell.width
 
     # row frame with the well split around the island
@@ -342,7 +414,7 @@ def _gates(cell, plan):
     bar_y0 = grid(nmos_top + dev.POLY_ACTIV_SPACE)
     last = nmos.columns[-1]
     plan.an_pad = poly_pad(cell, last.centre, bar_y0)
-    mn1 = [gate for name, gate in nmos.gates.items() if name.startswith("MN1.")]
+    mn1 = gates_of(nmos, "MN1")
     cell.rect("GatPoly", mn1[0].x0, bar_y0, grid(last.centre + 0.15), bar_y0 + dev.POLY_WIDTH)
     for gate in mn1:
         cell.rect("GatPoly", gate.x0, gate.y1, gate.x1, bar_y0 + dev.POLY_WIDTH)
@@ -351,9 +423,9 @@ def _gates(cell, plan):
     rail_y0 = grid(max(plan.an_pad[3] + dev.CONT_POLY_ENCLOSURE + dev.POLY_SPACE,
                        ISLAND_PMOS_TOP + dev.POLY_ACTIV_SPACE))
     rail_y1 = rail_y0 + dev.POLY_WIDTH
-    lower = [gate for name, gate in nmos.gates.items() if name.startswith("MN2.")]
+    lower = gates_of(nmos, "MN2")
     lower += list(plan.mp0.gates.values()) + list(plan.mn0.gates.values())
-    upper = [pmos.gates["MP2C"], pmos.gates["MP1C"]]
+    upper = gates_of(pmos, "MP2C") + gates_of(pmos, "MP1C")
     cell.rect("GatPoly", min(gate.x0 for gate in lower + upper), rail_y0,
               max(gate.x1 for gate in lower), rail_y1)
     for gate in lower:
@@ -370,15 +442,16 @@ def _gates(cell, plan):
     cell.signal_pin("A", plan.a_track - half, max(rows.PIN_BAND_Y[0], a_pad[1]),
                     plan.a_track + half, PIN_TOP)
 
-    # MP1's units and MP2 on a bar under the VDD column
-    mirror = [gate for name, gate in pmos.gates.items() if name == "MP2" or name.startswith("MP1.")]
+    # MP1's units and MP2 on a bar under the VDD column next to MP1
+    mirror = gates_of(pmos, "MP2") + gates_of(pmos, "MP1")
     b_bar_y1 = grid(pmos.runs[0][1] - dev.POLY_ACTIV_SPACE)
     b_bar_y0 = b_bar_y1 - dev.POLY_WIDTH
     cell.rect("GatPoly", min(gate.x0 for gate in mirror), b_bar_y0, max(gate.x1 for gate in mirror), b_bar_y1)
     for gate in mirror:
         cell.rect("GatPoly", gate.x0, b_bar_y0, gate.x1, gate.y0)
     pad_size = dev.CONT + 2 * dev.CONT_POLY_ENCLOSURE
-    plan.b_pad = poly_pad(cell, pmos.column("VDD").centre, b_bar_y0 - pad_size)
+    vdd = [column for column in pmos.columns if column.net == "VDD"]
+    plan.b_pad = poly_pad(cell, vdd[-1].centre, b_bar_y0 - pad_size)
 
 
 def _left_block(cell, plan):
@@ -388,9 +461,11 @@ def _left_block(cell, plan):
     for column in nmos.columns + plan.mn0.columns:
         if column.net == "VSS":
             _to_rail(cell, column, "VSS")
-    _to_rail(cell, pmos.column("VDD"), "VDD")
+    for column in pmos.columns:
+        if column.net == "VDD":
+            _to_rail(cell, column, "VDD")
 
-    # B: the landing under the VDD column joined to the drains of MN1 and MP1C
+    # B: the landing joined to the drains of MN1 and of MP1C (MP1 in the reference)
     b_pad = plan.b_pad
     b_low = b_pad[1] - dev.METAL_ENDCAP
     b_high = b_low + dev.M1_WIDTH
@@ -401,16 +476,31 @@ def _left_block(cell, plan):
     _column_metal(cell, mirror_b, b_low, mirror_b.cont_top)
     _column_metal(cell, nmos_b, nmos_b.cont_bottom, b_high)
 
-    # BN: MN2's drain up to a jog under the B landing, across to the mirror, onto the BN trunk
-    nmos_bn, mirror_bn = nmos.column("BN"), pmos.column("BN")
+    # BN: MN2's first drain up to a jog under the B landing, across the mirror's BN columns,
+    # onto the BN trunk; MN2's other drains rise to the trunk alone
+    nmos_bn = [column for column in nmos.columns if column.net == "BN"]
+    mirror_bn = [column for column in pmos.columns if column.net == "BN"]
     jog_top = plan.bn_jog_top()
     jog_bottom = jog_top - dev.M1_WIDTH
-    _column_metal(cell, nmos_bn, nmos_bn.cont_bottom, jog_top)
-    cell.rect("Metal1", mirror_bn.centre - dev.M1_WIDTH / 2, jog_bottom,
-              nmos_bn.centre + dev.M1_WIDTH / 2, jog_top)
-    _column_metal(cell, mirror_bn, jog_bottom, mirror_bn.cont_top)
-    _via_metal(cell, nmos_bn.centre, BN_TRUNK_Y)
-    plan.bn_start = nmos_bn.centre
+    _column_metal(cell, nmos_bn[0], nmos_bn[0].cont_bottom, jog_top)
+    centres = [column.centre for column in mirror_bn] + [nmos_bn[0].centre]
+    cell.rect("Metal1", min(centres) - dev.M1_WIDTH / 2, jog_bottom, max(centres) + dev.M1_WIDTH / 2, jog_top)
+    for column in mirror_bn:
+        _column_metal(cell, column, jog_bottom, column.cont_top)
+    for column in nmos_bn:
+        if column is not nmos_bn[0]:
+            _column_metal(cell, column, column.cont_bottom, BN_TRUNK_Y)
+        _via_metal(cell, column.centre, BN_TRUNK_Y)
+    plan.bn_start = nmos_bn[0].centre
+
+    # N2, between MP2's fingers and their cascodes, on Metal2 across the mirror
+    n2 = [column for column in pmos.columns if column.net == "N2"]
+    if n2:
+        y = (pmos.runs[0][1] + pmos.runs[0][3]) / 2
+        for column in n2:
+            _column_metal(cell, column, column.cont_bottom, column.cont_top)
+            _via_metal(cell, column.centre, y)
+        _trunk(cell, y, n2[0].centre, n2[-1].centre)
 
 
 def _an(cell, plan):
@@ -427,19 +517,20 @@ def _an(cell, plan):
 
 def _output(cell, plan):
     out_n, out_p = plan.out_n, plan.out_p
-    _to_rail(cell, out_n.column("VSS"), "VSS")
-    _to_rail(cell, out_p.column("VDD"), "VDD")
+    for strip, rail in ((out_n, "VSS"), (out_p, "VDD")):
+        for column in strip.columns:
+            if column.net == rail:
+                _to_rail(cell, column, rail)
 
     # shared gates, joined with a landing over the rail columns
     pad_size = dev.CONT + 2 * dev.CONT_POLY_ENCLOSURE
     pad_y0 = grid(BN_TRUNK_Y - pad_size / 2)
-    for name_n, name_p in (("MN3", "MP3"), ("MN3C", "MP3C")):
-        gate_n, gate_p = out_n.gates[name_n], out_p.gates[name_p]
+    for gate_n, gate_p in zip(out_n.gates.values(), out_p.gates.values()):
         cell.rect("GatPoly", gate_n.x0, gate_n.y1, gate_n.x1, gate_p.y0)
     column = out_n.column("VSS")
     poly_pad(cell, column.centre, pad_y0)
     cell.rect("GatPoly", grid(column.centre - pad_size / 2), pad_y0,
-              out_n.gates["MN3C"].x1, pad_y0 + pad_size)
+              max(gate.x1 for gate in out_n.gates.values()), pad_y0 + pad_size)
     _via_metal(cell, column.centre, BN_TRUNK_Y)
     _trunk(cell, BN_TRUNK_Y, plan.bn_start, column.centre)
 
@@ -451,3 +542,96 @@ def _output(cell, plan):
     cell.rect("Metal1", x0, z_n.cont_bottom - dev.METAL_ENDCAP, x1, z_p.cont_top + dev.METAL_ENDCAP)
     cell.signal_pin("Z", plan.z_track - half, rows.PIN_BAND_Y[0], plan.z_track + half,
                     min(rows.PIN_BAND_Y[1], z_p.cont_top + dev.METAL_ENDCAP))
+
+
+# CDL
+
+PAPER = "A 16 ns, 28 fJ Wide-Range Subthreshold Level Converter Using Low-Voltage Current Mirror"
+MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
+ABOUT = {
+    "cordial_lcmlc_x1": "low-voltage current-mirror level converter",
+    "cordial_lcmlc_x4": "low-voltage current-mirror level converter, four times the output drive",
+    "cordial_cmlc_x1": "plain current-mirror level converter, the reference without cascodes",
+}
+
+
+def _device(name, drain, gate, source, bulk, size, fingers=None):
+    kind = "p" if name.startswith("MP") else "n"
+    count = size["nf"] if fingers is None else fingers
+    return (f"{name} {drain} {gate} {source} {bulk} {MODELS[kind]} "
+            f"w={size['w']:.2f}u l={size['l']:.2f}u m={count}")
+
+
+def netlist(name):
+    """The CDL of a variant, written from its topology and sizes."""
+    variant = VARIANTS[name]
+    s, cascodes, stacked = variant["sizes"], variant["cascodes"], variant["stacked"]
+    _check_sizes(s, cascodes, stacked)
+    lines = [
+        f"* {name}: {ABOUT[name]}, A on VDDL, Z = A on VDD",
+        f"* topology of \"{PAPER}\", Section 3.1 (Structure of LCM LC)"
+        + ("" if cascodes else ", without the cascodes MP1C and MP2C"),
+        "* written by layout/converter.py from the sizes that draw its layout; w is per finger",
+        f".SUBCKT {name} A Z VDD VDDL VSS",
+        "*.PININFO A:I Z:O VDD:B VDDL:B VSS:B",
+        "",
+        "* input inverter on VDDL, MP0 in the VDDL island",
+        _device("MP0", "AN", "A", "VDDL", "VDDL", s["MP0"]),
+        _device("MN0", "AN", "A", "VSS", "VSS", s["MN0"]),
+        "",
+        "* pull-down pair, units of one size",
+        _device("MN1", "B", "AN", "VSS", "VSS", s["MN1"]),
+        _device("MN2", "BN", "A", "VSS", "VSS", s["MN2"]),
+        "",
+    ]
+
+    units = s["MP1"]["series"]
+    gain = s["MP2"]["nf"] * units
+    top = "N1" if cascodes else "B"
+    lines.append(f"* {'low-voltage cascode' if cascodes else 'plain'} current mirror: MP1 is {units} units of"
+                 f" MP2's size in series, so the mirror gain is {gain}")
+    nodes = ["VDD"] + [f"N1_{unit}" for unit in range(1, units)] + [top]
+    for unit in range(1, units + 1):
+        lines.append(_device(f"MP1_{unit}", nodes[unit], "B", nodes[unit - 1], "VDD", s["MP1"]))
+    if cascodes:
+        lines.append(_device("MP1C", "B", "A", "N1", "VDD", s["MP1C"]))
+        lines.append(_device("MP2", "N2", "B", "VDD", "VDD", s["MP2"]))
+        lines.append(_device("MP2C", "BN", "A", "N2", "VDD", s["MP2C"]))
+    else:
+        lines.append(_device("MP2", "BN", "B", "VDD", "VDD", s["MP2"]))
+    lines.append("")
+
+    if not stacked:
+        lines += ["* output inverter",
+                  _device("MP3", "Z", "BN", "VDD", "VDD", s["MP3"]),
+                  _device("MN3", "Z", "BN", "VSS", "VSS", s["MN3"])]
+    else:
+        # each finger of the stack has its own middle nodes, as the layout draws them
+        fingers = s["MP3"]["nf"]
+        lines.append("* stacked output inverter" + (f", {fingers} stacks in parallel" if fingers > 1 else ""))
+        for finger in range(1, fingers + 1):
+            tag = "" if fingers == 1 else f"_{finger}"
+            lines += [_device(f"MP3{tag}", f"N3{tag}", "BN", "VDD", "VDD", s["MP3"], 1),
+                      _device(f"MP3C{tag}", "Z", "BN", f"N3{tag}", "VDD", s["MP3C"], 1),
+                      _device(f"MN3C{tag}", "Z", "BN", f"N4{tag}", "VSS", s["MN3C"], 1),
+                      _device(f"MN3{tag}", f"N4{tag}", "BN", "VSS", "VSS", s["MN3"], 1)]
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse
+    from pathlib import Path
+
+    parser = argparse.ArgumentParser(description="write the CDL of the converters")
+    parser.add_argument("--cdl", required=True, help="folder for the CDL files")
+    parser.add_argument("cells", nargs="*", default=list(VARIANTS))
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        path = Path(args.cdl) / f"{name}.cdl"
+        path.write_text(netlist(name))
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
