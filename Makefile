@@ -78,8 +78,11 @@ $(VENV): requirements.txt
 	.venv/bin/python -m pip install --quiet -r requirements.txt
 	touch $@
 
+# the converters' CDL is written from the generator that draws them, so a change of topology
+# reaches schematic and layout alike
 cells: | $(VENV)
 	$(PYTHON) layout/build.py $(CELLS)
+	$(PYTHON) layout/converter.py --cdl cells $(CONVERTERS)
 
 lef: cells | $(VENV)
 	$(PYTHON) layout/lef.py --out build/lef/cordial.lef $(GDS)

@@ -9,7 +9,7 @@ export VERILOG_FILES = $(BLOCK_HOME)/src/cordial_counter.v
 export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 
 # CORDIAL views
-CORDIAL_CELLS = cordial_fill_vddl_1 cordial_tap_vddl cordial_lcmlc_x1 cordial_tiehi_vddl
+CORDIAL_CELLS := $(shell python3 $(PROJECT_HOME)/layout/cell_table.py)
 export ADDITIONAL_LEFS = $(PROJECT_HOME)/lef/cordial.lef
 export ADDITIONAL_TYP_LIBS = $(PROJECT_HOME)/lib/cordial_tt_27C.lib
 export ADDITIONAL_GDS = $(foreach cell,$(CORDIAL_CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
