@@ -1,9 +1,10 @@
-"""Characterise cordial_lcmlc_x1 in ngspice: delays, slews, energies, input capacitance and leakage."""
+"""Characterise one CORDIAL converter in ngspice: delays, slews, energies, input capacitance and leakage."""
 
 import argparse
 import json
 import math
 import os
+import re
 import sys
 import time
 import tomllib
@@ -18,10 +19,12 @@ sys.path.append(str(ROOT / "benches"))
 import convergence
 import readings
 
-CELL = "cordial_lcmlc_x1"
 CONFIG = ROOT / "signoff" / "cordial.toml"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 WORK = ROOT / "build" / "char"
+
+# the decks connect the converter by position
+PORTS = ("A", "Z", "VDD", "VDDL", "VSS")
 
 DECK_FILE = "run.sp"
 WAVE_FILE = "wave.txt"
@@ -105,14 +108,35 @@ def read_corner_list(path, names=None):
     return corners, config
 
 
-def read_corners(path, names=None):
+def read_corners(path, cell, names=None):
     """Return the corners of the sign-off configuration and the converter's settling step in s."""
     corners, config = read_corner_list(path, names)
-    cells = [entry for entry in config.get("cell", []) if entry.get("name") == CELL]
-    step_ns = cells[0].get("step_ns") if cells else None
-    if isinstance(step_ns, bool) or not isinstance(step_ns, (int, float)) or step_ns <= 0:
-        raise CharacterisationError(f"{path}: [[cell]] {CELL} needs a positive step_ns")
+    entries = [entry for entry in config.get("cell", []) if isinstance(entry, dict) and entry.get("name") == cell]
+    if len(entries) != 1:
+        raise CharacterisationError(f"{path}: {len(entries)} [[cell]] tables name {cell}, not one")
+    step_ns = entries[0].get("step_ns")
+    if isinstance(step_ns, bool) or not isinstance(step_ns, (int, float)) or not step_ns > 0:
+        raise CharacterisationError(f"{path}: [[cell]] {cell} needs a positive step_ns")
     return corners, step_ns * 1e-9
+
+
+# netlist
+
+def check_ports(netlist, cell):
+    """Raise unless the netlist defines cell once, with its ports in the order of PORTS."""
+    try:
+        text = Path(netlist).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CharacterisationError(f"{netlist}: {error}") from None
+    text = re.sub(r"\n\+", " ", text)
+    found = [words[2:] for words in (line.split() for line in text.splitlines())
+             if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower()]
+    if len(found) != 1:
+        raise CharacterisationError(f"{netlist} defines {cell} {len(found)} times, not once")
+    ports = [word.upper() for word in found[0] if "=" not in word]
+    if ports != list(PORTS):
+        raise CharacterisationError(f"{netlist}: {cell} has the ports {' '.join(found[0])}, "
+                                    f"the decks connect {' '.join(PORTS)}")
 
 
 # settling step and edge timing
@@ -161,13 +185,13 @@ def spiceinit_text():
     return ngspice_batch.spiceinit_text(CharacterisationError)
 
 
-def header(corner, netlist, title):
-    return (f"* {CELL} at {corner['name']}: {title}\n"
+def header(cell, corner, netlist, title):
+    return (f"* {cell} at {corner['name']}: {title}\n"
             f".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner['process']}\n"
             f".temp {corner['temp']:g}\n"
             ".option seed=1\n"
             f'.include "{netlist}"\n'
-            f"Xdut a z vdd vddl vss {CELL}\n"
+            f"Xdut {' '.join(port.lower() for port in PORTS)} {cell}\n"
             f"Vvdd vdd 0 {corner['vdd']:.9g}\n"
             f"Vvddl vddl 0 {corner['vddl']:.9g}\n"
             "Vvss vss 0 0\n")
@@ -181,13 +205,13 @@ def edge_points(run, corner):
     return [(0, old), (start, old), (stop, new), (1000, new)]
 
 
-def edge_deck(run, corner, netlist):
+def edge_deck(cell, run, corner, netlist):
     timing = edge_timing(run["slew"], run["step"])
     points = " ".join(f"{moment:.12g} {volts:.9g}" for moment, volts in edge_points(run, corner))
     probes = " ".join(WAVE_COLUMNS[1:])
     title = (f"A {'rising' if run['edge'] == 'rise' else 'falling'}, slew {run['slew'] * 1e9:g} ns, "
              f"load {run['load'] * 1e15:g} fF")
-    return (header(corner, netlist, title)
+    return (header(cell, corner, netlist, title)
             + f"Va a 0 pwl({points})\n"
             + f"Cload z 0 {run['load']:.9g}\n"
             + f".option {OPTIONS} abstol={run['abstol']:.3g}\n"
@@ -202,9 +226,9 @@ def edge_deck(run, corner, netlist):
             + ".end\n")
 
 
-def held_deck(run, corner, netlist):
+def held_deck(cell, run, corner, netlist):
     level = corner["vddl"] if run["state"] == "A" else 0
-    return (header(corner, netlist, f"A held at {level:g} V")
+    return (header(cell, corner, netlist, f"A held at {level:g} V")
             + f"Va a 0 {level:.9g}\n"
             + ".control\n"
             + "op\n"
@@ -363,27 +387,27 @@ def measure(folder, run, corner):
         raise CharacterisationError(f"{folder}: {error}") from None
 
 
-def prepare(folder, run, corner, netlist, spiceinit):
+def prepare(folder, cell, run, corner, netlist, spiceinit):
     folder.mkdir(parents=True, exist_ok=True)
     for name in (WAVE_FILE, LOG_FILE):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit)
-    deck = held_deck(run, corner, netlist) if run["kind"] == "held" else edge_deck(run, corner, netlist)
+    deck = (held_deck if run["kind"] == "held" else edge_deck)(cell, run, corner, netlist)
     (folder / DECK_FILE).write_text(deck)
 
 
 class Pool:
     """Runs each batch of ngspice runs on as many workers as asked, and counts them."""
 
-    def __init__(self, work, corner, netlist, jobs):
-        self.work, self.corner, self.netlist, self.jobs = work, corner, netlist, jobs
+    def __init__(self, work, cell, corner, netlist, jobs):
+        self.work, self.cell, self.corner, self.netlist, self.jobs = work, cell, corner, netlist, jobs
         self.spiceinit = spiceinit_text()
         self.runs = 0
 
     def batch(self, runs):
-        folders = [self.work / self.corner["name"] / run_name(run) for run in runs]
+        folders = [self.work / self.cell / self.corner["name"] / run_name(run) for run in runs]
         for folder, run in zip(folders, runs):
-            prepare(folder, run, self.corner, self.netlist, self.spiceinit)
+            prepare(folder, self.cell, run, self.corner, self.netlist, self.spiceinit)
 
         ngspice_batch.run_all(run_ngspice, folders, self.jobs)
         self.runs += len(runs)
@@ -412,8 +436,8 @@ def repeats(old, new):
     return abs(new - old) <= STEP_REPEATS * old
 
 
-def characterise_corner(corner, netlist, work, jobs, least):
-    pool = Pool(work, corner, netlist, jobs)
+def characterise_corner(cell, corner, netlist, work, jobs, least):
+    pool = Pool(work, cell, corner, netlist, jobs)
     vdd, first_slew = corner["vdd"], SLEWS_NS[0] * 1e-9
     steps, light = {load: least for load in LOADS_FF}, least
 
@@ -427,7 +451,8 @@ def characterise_corner(corner, netlist, work, jobs, least):
             break
         steps, light = new_steps, new_light
     else:
-        raise CharacterisationError(f"{corner['name']}: the settling step still moves after {STEP_ROUNDS} rounds")
+        raise CharacterisationError(f"{cell} at {corner['name']}: the settling step still moves after "
+                                    f"{STEP_ROUNDS} rounds")
 
     keys = [(edge, slew, load) for slew in SLEWS_NS[1:] for load in LOADS_FF for edge in ("rise", "fall")]
     runs = [edge_run("edge", edge, slew * 1e-9, load * 1e-15, steps[load], light, vdd) for edge, slew, load in keys]
@@ -440,15 +465,15 @@ def characterise_corner(corner, netlist, work, jobs, least):
     grid |= dict(zip(keys, found))
     inputs = dict(zip(("rise", "fall"), found[len(keys):len(keys) + 2]))
     held = dict(zip(STATES, found[len(keys) + 2:]))
-    return assemble(corner, grid, inputs, held, pool.runs)
+    return assemble(cell, corner, grid, inputs, held, pool.runs)
 
 
-def assemble(corner, grid, inputs, held, runs):
+def assemble(cell, corner, grid, inputs, held, runs):
     def table(edge, figure, scale):
         return [[grid[edge, slew, load][figure] * scale for load in LOADS_FF] for slew in SLEWS_NS]
 
     return {
-        "cell": CELL,
+        "cell": cell,
         "corner": corner["name"],
         "process": corner["process"],
         "vdd": corner["vdd"],
@@ -471,8 +496,8 @@ def assemble(corner, grid, inputs, held, runs):
 
 # results
 
-def results_path(folder, corner_name):
-    return Path(folder) / f"{CELL}_{corner_name}.json"
+def results_path(folder, cell, corner_name):
+    return Path(folder) / f"{cell}_{corner_name}.json"
 
 
 def _number(value, where, positive=False, least=None):
@@ -517,9 +542,9 @@ def read_results_header(path, corner, cell, keys):
     return data
 
 
-def read_results(path, corner):
-    """Return the characterisation data of one corner, checked against that corner, or raise CharacterisationError."""
-    data = read_results_header(path, corner, CELL, RESULT_KEYS)
+def read_results(path, cell, corner):
+    """Return the characterisation data of cell at one corner, checked against both, or raise CharacterisationError."""
+    data = read_results_header(path, corner, cell, RESULT_KEYS)
 
     result = {"slews_ns": _index(data["slews_ns"], f"{path}: slews_ns", True),
               "loads_ff": _index(data["loads_ff"], f"{path}: loads_ff", False)}
@@ -547,35 +572,38 @@ def read_results(path, corner):
 
 def write_results(results, folder):
     for data in results:
-        path = results_path(folder, data["corner"])
+        path = results_path(folder, data["cell"], data["corner"])
         path.write_text(json.dumps(data, indent=1) + "\n")
         print(path)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", required=True, help="the converter, with a [[cell]] table in the configuration")
     parser.add_argument("--config", type=Path, default=CONFIG)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--netlist", type=Path, help="its extracted netlist (default: build/extracted/CELL.spice)")
     parser.add_argument("--work", type=Path, default=WORK, help="run folders and the results of each corner")
     parser.add_argument("--corner", action="append", help="only this corner (default: every corner)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
 
-    corners, least = read_corners(arguments.config, arguments.corner)
-    netlist = arguments.netlist.resolve()
+    cell = arguments.cell
+    corners, least = read_corners(arguments.config, cell, arguments.corner)
+    netlist = (arguments.netlist or EXTRACTED / f"{cell}.spice").resolve()
     if not netlist.is_file():
         raise CharacterisationError(f"{netlist} is missing; make extract writes it")
+    check_ports(netlist, cell)
 
     # old results go first, so that a failure leaves none to be mistaken for these
     for corner in corners:
-        results_path(arguments.work, corner["name"]).unlink(missing_ok=True)
+        results_path(arguments.work, cell, corner["name"]).unlink(missing_ok=True)
 
     results, start = [], time.monotonic()
     for corner in corners:
         began = time.monotonic()
-        results.append(characterise_corner(corner, netlist, arguments.work, arguments.jobs, least))
-        print(f"{corner['name']}: {results[-1]['runs']} ngspice runs in {time.monotonic() - began:.1f} s")
-    print(f"{sum(data['runs'] for data in results)} ngspice runs on {arguments.jobs} workers in "
+        results.append(characterise_corner(cell, corner, netlist, arguments.work, arguments.jobs, least))
+        print(f"{cell} at {corner['name']}: {results[-1]['runs']} ngspice runs in {time.monotonic() - began:.1f} s")
+    print(f"{cell}: {sum(data['runs'] for data in results)} ngspice runs on {arguments.jobs} workers in "
           f"{time.monotonic() - start:.1f} s")
     write_results(results, arguments.work)
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+import cell_table
 import characterise
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +17,7 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 # settling step of 1 us, so A crosses 0.2 V at 25 ns and the run ends at 1030 ns; Z passes 20%, 50%
 # and 80% of VDD at 102, 105 and 108 ns
 CORNER = {"name": "tt_27C", "process": "tt", "vdd": 1.2, "temp": 27.0, "vddl": 0.4}
+CELL = "cordial_lcmlc_x1"
 SLEW = 3e-9
 STEP = 1e-6
 LOAD = 10e-15
@@ -52,13 +54,110 @@ def test_edge_deck(edge, word, old, new):
     run = case_run(edge)
     assert characterise.edge_points(run, CORNER) == [(0, old), (pytest.approx(22.5e-9), old),
                                                     (pytest.approx(27.5e-9), new), (1000, new)]
-    deck = characterise.edge_deck(run, CORNER, Path("/cell.spice"))
+    deck = characterise.edge_deck(CELL, run, CORNER, Path("/cell.spice"))
     assert deck.startswith(f"* cordial_lcmlc_x1 at tt_27C: A {word}, slew 3 ns, load 10 fF\n")
+    assert "\nXdut a z vdd vddl vss cordial_lcmlc_x1\n" in deck
     assert "cornerMOSlv.lib mos_tt\n" in deck
     assert "\n.temp 27\n" in deck
     assert "\nCload z 0 1e-14\n" in deck
     assert "\n.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=2.4e-12\n" in deck
     assert "\ntran 5.05e-09 1.03e-06 0 5.05e-08\n" in deck
+
+
+# the converter named
+
+CELLS = CASES / "cells.toml"
+
+
+@pytest.mark.parametrize("cell, step", [("cordial_lcmlc_x1", 1000e-9), ("cordial_lcmlc_x4", 800e-9),
+                                        ("cordial_cmlc_x1", 1200e-9)])
+def test_each_cell_takes_its_own_step(cell, step):
+    corners, found = characterise.read_corners(CELLS, cell)
+    assert [corner["name"] for corner in corners] == ["tt_27C"]
+    assert found == pytest.approx(step)
+
+
+def test_every_converter_of_the_table_has_a_step():
+    for cell in cell_table.names("converter"):
+        _, step = characterise.read_corners(ROOT / "signoff" / "cordial.toml", cell)
+        assert step > 0, cell
+
+
+def with_cells(tmp_path, change):
+    path = tmp_path / "cells.toml"
+    path.write_text(change(CELLS.read_text()))
+    return path
+
+
+X4_STEP = "step_ns = 800"
+
+
+@pytest.mark.parametrize("step, passes", [("1e-6", True), ("0", False), ("-800", False), ('"800"', False),
+                                          ("true", False), ("nan", False)])
+def test_step_must_be_positive(tmp_path, step, passes):
+    path = with_cells(tmp_path, lambda text: text.replace(X4_STEP, f"step_ns = {step}"))
+    if passes:
+        assert characterise.read_corners(path, "cordial_lcmlc_x4")[1] == pytest.approx(1e-15)
+    else:
+        with pytest.raises(characterise.CharacterisationError, match="cordial_lcmlc_x4 needs a positive step_ns"):
+            characterise.read_corners(path, "cordial_lcmlc_x4")
+
+
+@pytest.mark.parametrize("cell, change, message", [
+    ("cordial_spare_lc", lambda text: text, "0 [[cell]] tables name cordial_spare_lc, not one"),
+    ("cordial_lcmlc_x4", lambda text: text + '\n[[cell]]\nname = "cordial_lcmlc_x4"\nstep_ns = 900\n',
+     "2 [[cell]] tables name cordial_lcmlc_x4, not one"),
+    ("cordial_tiehi_vddl", lambda text: text, "cordial_tiehi_vddl needs a positive step_ns"),
+    ("cordial_lcmlc_x4", lambda text: text.replace(X4_STEP, "step = 800"), "cordial_lcmlc_x4 needs a positive step_ns"),
+    ("cordial_lcmlc_x4", lambda text: text.replace(X4_STEP, "step_ns = 800 ns"), "cells.toml: "),
+])
+def test_cell_without_its_step_fails(tmp_path, cell, change, message):
+    with pytest.raises(characterise.CharacterisationError, match=re.escape(message)):
+        characterise.read_corners(with_cells(tmp_path, change), cell)
+
+
+def test_deck_names_its_cell():
+    run = case_run("rise")
+    deck = characterise.edge_deck("cordial_cmlc_x1", run, CORNER, Path("/cell.spice"))
+    assert deck.startswith("* cordial_cmlc_x1 at tt_27C: A rising")
+    assert "\nXdut a z vdd vddl vss cordial_cmlc_x1\n" in deck
+    held = characterise.held_deck("cordial_lcmlc_x4", {"kind": "held", "state": "A"}, CORNER, Path("/cell.spice"))
+    assert held.startswith("* cordial_lcmlc_x4 at tt_27C: A held at 0.4 V")
+    assert "\nXdut a z vdd vddl vss cordial_lcmlc_x4\n" in held
+
+
+def test_results_go_to_a_file_per_cell_and_corner(tmp_path):
+    paths = {characterise.results_path(tmp_path, cell, corner) for cell in ("cordial_lcmlc_x1", "cordial_lcmlc_x4")
+             for corner in ("tt_27C", "ss_m40C")}
+    assert {path.name for path in paths} == {"cordial_lcmlc_x1_tt_27C.json", "cordial_lcmlc_x1_ss_m40C.json",
+                                             "cordial_lcmlc_x4_tt_27C.json", "cordial_lcmlc_x4_ss_m40C.json"}
+
+
+SUBCKT = ".subckt cordial_lcmlc_x4 A Z VDD VDDL VSS\nXM1 Z A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+
+
+@pytest.mark.parametrize("text", [SUBCKT, SUBCKT.replace("A Z VDD", "A Z\n+ VDD"), SUBCKT.upper(),
+                                  ".subckt cordial_lcmlc_x1 A Z VDD VDDL VSS\n.ends\n" + SUBCKT])
+def test_ports_in_deck_order(tmp_path, text):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(text)
+    characterise.check_ports(netlist, "cordial_lcmlc_x4")
+
+
+@pytest.mark.parametrize("text, message", [
+    (SUBCKT.replace("A Z VDD VDDL", "A Z VDDL VDD"), "cordial_lcmlc_x4 has the ports A Z VDDL VDD VSS, "
+                                                      "the decks connect A Z VDD VDDL VSS"),
+    (SUBCKT.replace(" VSS\n", "\n", 1), "has the ports A Z VDD VDDL, the decks"),
+    (SUBCKT.replace("cordial_lcmlc_x4", "cordial_lcmlc_x1"), "defines cordial_lcmlc_x4 0 times, not once"),
+    (SUBCKT + SUBCKT, "defines cordial_lcmlc_x4 2 times, not once"),
+    (None, "cell.spice: "),
+])
+def test_ports_out_of_order_fail(tmp_path, text, message):
+    netlist = tmp_path / "cell.spice"
+    if text is not None:
+        netlist.write_text(text)
+    with pytest.raises(characterise.CharacterisationError, match=re.escape(message)):
+        characterise.check_ports(netlist, "cordial_lcmlc_x4")
 
 
 # waveforms
@@ -280,7 +379,7 @@ def results(tmp_path, change=None, corner=CORNER):
 
 
 def test_results_read_back(tmp_path):
-    found = characterise.read_results(results(tmp_path), CORNER)
+    found = characterise.read_results(results(tmp_path), CELL, CORNER)
     assert found["slews_ns"] == [1, 3, 10, 30, 100, 300, 1000]
     assert found["loads_ff"] == [0, 5, 10, 20, 40, 70, 100]
     assert found["cell_rise_ns"][0][0] == pytest.approx(174.4013829)
@@ -288,15 +387,22 @@ def test_results_read_back(tmp_path):
     assert found["leakage_pw"]["!A"] == pytest.approx(71396.16, abs=0.01)
 
 
+def test_results_of_another_cell_fail(tmp_path):
+    path = results(tmp_path)
+    with pytest.raises(characterise.CharacterisationError,
+                       match=re.escape("holds cordial_lcmlc_x1 at tt_27C (tt), not cordial_lcmlc_x4 at tt_27C (tt)")):
+        characterise.read_results(path, "cordial_lcmlc_x4", CORNER)
+
+
 # the corner's voltages must match to 1 nV
 @pytest.mark.parametrize("offset, passes", [(0.9e-9, True), (1.1e-9, False)])
 def test_results_corner_limit(tmp_path, offset, passes):
     path = results(tmp_path, lambda data: data.update(vddl=CORNER["vddl"] + offset))
     if passes:
-        characterise.read_results(path, CORNER)
+        characterise.read_results(path, CELL, CORNER)
     else:
         with pytest.raises(characterise.CharacterisationError, match="characterised at vddl 0.4, the corner has 0.4"):
-            characterise.read_results(path, CORNER)
+            characterise.read_results(path, CELL, CORNER)
 
 
 def _set(key, value):
@@ -332,16 +438,16 @@ def _cell(key, row, column, value):
 def test_garbled_results_fail(tmp_path, change, message):
     path = results(tmp_path, change)
     with pytest.raises(characterise.CharacterisationError, match=re.escape(message)):
-        characterise.read_results(path, CORNER)
+        characterise.read_results(path, CELL, CORNER)
 
 
 def test_unreadable_results_fail(tmp_path):
     path = tmp_path / "results.json"
     path.write_text((CASES / "results.json").read_text()[:-200])
     with pytest.raises(characterise.CharacterisationError, match="results.json: "):
-        characterise.read_results(path, CORNER)
+        characterise.read_results(path, CELL, CORNER)
     with pytest.raises(characterise.CharacterisationError, match="is missing, so cordial_lcmlc_x1 has not been characterised at tt_27C"):
-        characterise.read_results(tmp_path / "absent.json", CORNER)
+        characterise.read_results(tmp_path / "absent.json", CELL, CORNER)
 
 
 # ngspice
@@ -373,25 +479,56 @@ def test_failed_run_leaves_no_results(tmp_path):
     kit_folder(tmp_path)
     netlist = tmp_path / "broken.spice"
     netlist.write_text(".subckt cordial_lcmlc_x1 A Z VDD VDDL VSS\nXM1 Z A VSS VSS no_such_model\n.ends\n")
-    stale = characterise.results_path(tmp_path / "work", "tt_27C")
+    stale = characterise.results_path(tmp_path / "work", CELL, "tt_27C")
     stale.parent.mkdir(parents=True)
     stale.write_text("{}")
     with pytest.raises(characterise.CharacterisationError, match="ngspice exited with 1"):
-        characterise.main(["--netlist", str(netlist), "--work", str(tmp_path / "work"), "--corner", "tt_27C",
-                           "--jobs", "2"])
+        characterise.main(["--cell", CELL, "--netlist", str(netlist), "--work", str(tmp_path / "work"),
+                           "--corner", "tt_27C", "--jobs", "2"])
     assert not stale.exists()
+    assert (tmp_path / "work" / CELL / "tt_27C").is_dir()
 
 
-# the held operating points of the schematic at each corner, as the characterisation runs them
+def test_cell_must_be_named(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        characterise.main(["--work", str(tmp_path / "work"), "--corner", "tt_27C"])
+    assert "--cell" in capsys.readouterr().err
 
+
+def test_cell_without_a_table_fails_before_any_run(tmp_path):
+    netlist = tmp_path / "spare.spice"
+    netlist.write_text(SUBCKT.replace("cordial_lcmlc_x4", "cordial_spare_lc"))
+    with pytest.raises(characterise.CharacterisationError, match=re.escape("0 [[cell]] tables name cordial_spare_lc")):
+        characterise.main(["--cell", "cordial_spare_lc", "--netlist", str(netlist), "--work", str(tmp_path / "work")])
+    assert not (tmp_path / "work").exists()
+
+
+def test_netlist_defaults_to_the_extracted_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "EXTRACTED", tmp_path / "extracted")
+    with pytest.raises(characterise.CharacterisationError, match=re.escape("extracted/cordial_lcmlc_x4.spice is missing")):
+        characterise.main(["--cell", "cordial_lcmlc_x4", "--work", str(tmp_path / "work")])
+
+
+def test_netlist_of_another_cell_fails_before_any_run(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(SUBCKT.replace("cordial_lcmlc_x4", "cordial_lcmlc_x1"))
+    with pytest.raises(characterise.CharacterisationError, match="defines cordial_lcmlc_x4 0 times"):
+        characterise.main(["--cell", "cordial_lcmlc_x4", "--netlist", str(netlist), "--work", str(tmp_path / "work")])
+    assert not (tmp_path / "work").exists()
+
+
+# the held operating points of each converter's schematic at each corner, as the characterisation runs them
+
+@pytest.mark.parametrize("cell", cell_table.names("converter"))
 @pytest.mark.parametrize("name, state", [("tt_27C", "A"), ("tt_27C", "!A"), ("ss_m40C", "A"), ("ss_m40C", "!A")])
-def test_held_point_of_the_schematic_sums_to_zero(tmp_path, name, state):
+def test_held_point_of_the_schematic_sums_to_zero(tmp_path, cell, name, state):
     corners, _ = characterise.read_corner_list(ROOT / "signoff" / "cordial.toml", [name])
-    netlist = tmp_path / "lcmlc_x1.spice"
-    netlist.write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "cordial_lcmlc_x1.cdl").read_text()))
+    netlist = tmp_path / f"{cell}.spice"
+    netlist.write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / f"{cell}.cdl").read_text()))
+    characterise.check_ports(netlist, cell)
     run = {"kind": "held", "state": state}
     folder = kit_folder(tmp_path / "held")
-    characterise.prepare(folder, run, corners[0], netlist, characterise.spiceinit_text())
+    characterise.prepare(folder, cell, run, corners[0], netlist, characterise.spiceinit_text())
     characterise.run_ngspice(folder)
     assert characterise.measure(folder, run, corners[0])["leakage"] > 0
 
@@ -424,7 +561,7 @@ def test_edges_agree_with_a_second_deck(tmp_path):
     netlist = tmp_path / "lcmlc_x1.spice"
     # the kit's devices are subcircuits, so the schematic's M cards become X cards, as signoff does
     netlist.write_text(re.sub(r"(?m)^M", "XM", (ROOT / "cells" / "cordial_lcmlc_x1.cdl").read_text()))
-    pool = characterise.Pool(tmp_path / "work", corner, netlist, 2)
+    pool = characterise.Pool(tmp_path / "work", CELL, corner, netlist, 2)
     runs = [characterise.edge_run("edge", edge, slew, load, STEP, STEP, 1.2) for edge in ("rise", "fall")]
     found = dict(zip(("rise", "fall"), pool.batch(runs)))
 
