@@ -4,6 +4,7 @@ CONFIG := signoff/cordial.toml
 YIELD_CONFIG := signoff/cordial_yield.toml
 CELLS := $(shell python3 layout/cell_table.py)
 CONVERTERS := $(shell python3 layout/cell_table.py --kind converter)
+NUM_CORES ?= $(shell nproc)
 ifeq ($(CELLS),)
 $(error the cell table cells/table.txt cannot be read, see the line above)
 endif
@@ -87,12 +88,16 @@ cells: | $(VENV)
 lef: cells | $(VENV)
 	$(PYTHON) layout/lef.py --out build/lef/cordial.lef $(GDS)
 
-# the converter is characterised at every corner on the netlist just extracted, and the tie for
-# its leakage; the row cells have no timing, so their Liberty needs no characterisation
-lib: lef extract | $(VENV)
-	$(PYTHON) char/characterise.py --config $(CONFIG) --netlist build/extracted/cordial_lcmlc_x1.spice --work build/char
+# every converter is characterised at every corner on the netlist just extracted, NUM_CORES
+# ngspice runs at a time, and the tie for its leakage; the row cells have no timing, so their
+# Liberty needs no characterisation
+lib: cells extract | $(VENV)
+	set -e; for cell in $(CONVERTERS); do \
+		$(PYTHON) char/characterise.py --config $(CONFIG) --cell $$cell \
+			--netlist build/extracted/$$cell.spice --work build/char --jobs $(NUM_CORES); \
+	done
 	$(PYTHON) char/characterise_tie.py --config $(CONFIG) --netlist build/extracted/cordial_tiehi_vddl.spice --work build/char
-	$(PYTHON) char/lib_writer.py --config $(CONFIG) --lef build/lef/cordial.lef --char build/char --out build/lib
+	$(PYTHON) char/lib_writer.py --config $(CONFIG) --gds $(GDS) --char build/char --out build/lib
 
 views: lef lib | $(VENV)
 	$(PYTHON) char/verilog.py --lib build/lib/cordial_tt_27C.lib --out build/verilog/cordial.v
@@ -106,7 +111,6 @@ commit-views: views
 extract: cells
 	$(SIGNOFF) extract $(CONFIG) $(CELLS) sg13g2_buf_1
 
-NUM_CORES ?= $(shell nproc)
 BLOCK_RUN := build/block
 BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/counter/base
 BLOCK_RTL := $(wildcard block/src/*.v)

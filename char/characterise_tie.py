@@ -76,13 +76,13 @@ def characterise_corner(corner, netlist, work):
             "vddl": corner["vddl"], "temp": corner["temp"]} | found
 
 
-def results_path(folder, corner_name):
-    return Path(folder) / f"{CELL}_{corner_name}.json"
+def results_path(folder, corner_name, cell=CELL):
+    return Path(folder) / f"{cell}_{corner_name}.json"
 
 
-def read_results(path, corner):
+def read_results(path, corner, cell=CELL):
     """Return {leakage_pw, y_v} of one corner, checked against that corner, or raise CharacterisationError."""
-    data = read_results_header(path, corner, CELL, RESULT_KEYS)
+    data = read_results_header(path, corner, cell, RESULT_KEYS)
     result = {name: _number(data[name], f"{path}: {name}") for name in ("leakage_pw", "y_v")}
     if result["leakage_pw"] <= 0:
         raise CharacterisationError(f"{path}: leakage_pw is {result['leakage_pw']!r}, not positive")

@@ -4,23 +4,23 @@ import argparse
 import re
 import sys
 import tomllib
-from decimal import Decimal, InvalidOperation
+from decimal import Decimal
 from pathlib import Path
 
+sys.path.append(str(Path(__file__).resolve().parents[1] / "layout"))
+
+import cell_table
 import characterise_tie
+import lef
 from characterise import (DELAY_LEVEL, SLEW_LOWER, SLEW_UPPER, CharacterisationError, pin_capacitance,
                           read_results, results_path)
 from liberty.types import Attribute, EscapedString, Group
 
+# signal pins of each kind of the cell table
+SIGNALS = {"filler": (), "tap": (), "converter": ("A", "Z"), "tie": ("Y",)}
+
 # row cells without logic, with the attributes that set them apart
-ROW_CELLS = {
-    "cordial_fill_vddl_1": {"is_filler_cell": True},
-    "cordial_tap_vddl": {},
-}
-
-CONVERTERS = ("cordial_lcmlc_x1",)
-
-TIES = ("cordial_tiehi_vddl",)
+ROW_KINDS = {"filler": {"is_filler_cell": True}, "tap": {}}
 
 # the Liberty covers VDDL from the corner's recorded value to this much above it
 VDDL_SPAN = 0.20
@@ -101,82 +101,36 @@ def read_corners(path):
     return corners
 
 
-# LEF macros
+# layouts
 
-def read_lef_macros(path):
-    """Sizes as {macro: (width, height)} in Decimal, and pin names as {macro: set}."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LibertyError(f"{path}: {error}") from error
-
-    sizes = {}
-    pins = {}
-    macro = None
-    for number, line in enumerate(lines, 1):
-        words = line.split("#", 1)[0].replace(";", " ; ").split()
-        if not words:
-            continue
-        where = f"{path}:{number}"
-
-        if words[0] == "MACRO":
-            if macro is not None:
-                raise LibertyError(f"{where}: MACRO inside MACRO {macro}")
-            if len(words) != 2:
-                raise LibertyError(f"{where}: bad MACRO line")
-            macro = words[1]
-            if macro in pins:
-                raise LibertyError(f"{where}: MACRO {macro} repeats")
-            pins[macro] = set()
-        elif macro is None:
-            continue
-        elif words[0] == "END" and words[1:] == [macro]:
-            macro = None
-        elif words[0] == "SIZE":
-            try:
-                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                    raise InvalidOperation
-                width, height = Decimal(words[1]), Decimal(words[3])
-                if not (width.is_finite() and height.is_finite()):
-                    raise InvalidOperation
-            except InvalidOperation:
-                raise LibertyError(f"{where}: bad SIZE line: {line.strip()}") from None
-            if not (width > 0 and height > 0):
-                raise LibertyError(f"{where}: SIZE must be positive")
-            if macro in sizes:
-                raise LibertyError(f"{where}: second SIZE in {macro}")
-            sizes[macro] = (width, height)
-        elif words[0] == "PIN" and len(words) == 2:
-            pins[macro].add(words[1])
-
-    if macro is not None:
-        raise LibertyError(f"{path}: MACRO {macro} has no END")
-    return sizes, pins
-
-
-def read_lefs(paths):
+def read_layouts(paths):
+    """Sizes as {cell: (width, height)} in Decimal um, from each prBoundary, and pin names as {cell: set}."""
     sizes = {}
     pins = {}
     for path in paths:
-        file_sizes, file_pins = read_lef_macros(path)
-        for macro in file_pins:
-            if macro in pins:
-                raise LibertyError(f"{path}: MACRO {macro} is also in an earlier LEF")
-        sizes.update(file_sizes)
-        pins.update(file_pins)
+        try:
+            layout, top = lef.read_top(path)
+            where = f"{path} ({top.name})"
+            box = lef.boundary(layout, top, where)
+            size = tuple(Decimal(lef.number(length, layout.dbu)) for length in (box.width(), box.height()))
+            found = lef.ports(layout, top, where)
+        except lef.LefError as error:
+            raise LibertyError(str(error)) from None
+        if top.name in sizes:
+            raise LibertyError(f"{path}: {top.name} is also in an earlier GDS")
+        sizes[top.name] = size
+        pins[top.name] = set(found)
     return sizes, pins
 
 
-def macro_size(name, signals, sizes, pins, lefs):
-    where = ", ".join(str(path) for path in lefs)
-    if name not in pins:
-        raise LibertyError(f"{where}: no MACRO {name}")
+def cell_size(name, signals, sizes, pins):
     if name not in sizes:
-        raise LibertyError(f"{where}: MACRO {name} has no SIZE")
-    expected = [supply for supply, _ in SUPPLIES] + list(signals)
-    missing = [pin for pin in expected if pin not in pins[name]]
-    if missing:
-        raise LibertyError(f"{where}: MACRO {name} lacks pins {missing}")
+        raise LibertyError(f"no GDS of {name} is given")
+    expected = {supply for supply, _ in SUPPLIES} | set(signals)
+    if missing := sorted(expected - pins[name]):
+        raise LibertyError(f"the layout of {name} lacks pins {missing}")
+    if extra := sorted(pins[name] - expected):
+        raise LibertyError(f"the layout of {name} has pins {extra}, which its Liberty cell does not list")
     return sizes[name]
 
 
@@ -364,52 +318,73 @@ def library(corner, cells, tables):
     return f"{header}\n{group('library', [name], attributes, tables + [conditions] + cells)}\n"
 
 
-def read_characterisation(folder, corner):
+def read_characterisation(folder, cell, corner):
     try:
-        return read_results(results_path(folder, corner["name"]), corner)
+        return read_results(results_path(folder, cell, corner["name"]), cell, corner)
     except CharacterisationError as error:
         raise LibertyError(str(error)) from None
 
 
-def read_tie(folder, corner):
+def read_tie(folder, cell, corner):
     try:
-        return characterise_tie.read_results(characterise_tie.results_path(folder, corner["name"]), corner)
+        return characterise_tie.read_results(characterise_tie.results_path(folder, corner["name"], cell), corner, cell)
     except CharacterisationError as error:
         raise LibertyError(str(error)) from None
 
 
-def build(config, lefs, char):
+def check_indices(data, corner):
+    """Every converter must share the first one's slews and loads, because the templates are common."""
+    names = list(data)
+    first = names[0] if names else None
+    for name in names[1:]:
+        for key in ("slews_ns", "loads_ff"):
+            if data[name][key] != data[first][key]:
+                own, first_own = (", ".join(f"{value:g}" for value in data[cell][key]) for cell in (name, first))
+                raise LibertyError(f"{name} at {corner['name']} has {key} {own}, {first} has {first_own}")
+
+
+def build(config, gds, char, table=cell_table.TABLE):
     corners = read_corners(config)
-    sizes, pins = read_lefs(lefs)
-    data = {corner["name"]: read_characterisation(char, corner) for corner in corners}
-    tie_data = {corner["name"]: read_tie(char, corner) for corner in corners}
-
-    row_cells = []
-    for name, extra in ROW_CELLS.items():
-        row_cells.append(row_cell(name, macro_size(name, (), sizes, pins, lefs), extra))
-    converter_sizes = {name: macro_size(name, ("A", "Z"), sizes, pins, lefs) for name in CONVERTERS}
-    tie_sizes = {name: macro_size(name, ("Y",), sizes, pins, lefs) for name in TIES}
+    try:
+        cells = cell_table.read(table)
+    except cell_table.TableError as error:
+        raise LibertyError(str(error)) from None
+    sizes, pins = read_layouts(gds)
+    if stray := [name for name in sizes if name not in {cell["name"] for cell in cells}]:
+        raise LibertyError(f"the GDS of {', '.join(stray)} is given, but the cell table {table} does not list it")
+    cell_sizes = {cell["name"]: cell_size(cell["name"], SIGNALS[cell["kind"]], sizes, pins) for cell in cells}
+    converters = [cell["name"] for cell in cells if cell["kind"] == "converter"]
 
     texts = {}
     for corner in corners:
-        found = data[corner["name"]]
-        converters = [converter_cell(name, size, corner, found) for name, size in converter_sizes.items()]
-        ties = [tie_cell(name, size, tie_data[corner["name"]]) for name, size in tie_sizes.items()]
-        texts[f"cordial_{corner['name']}.lib"] = library(corner, row_cells + converters + ties, templates(found))
+        data = {name: read_characterisation(char, name, corner) for name in converters}
+        check_indices(data, corner)
+        groups = []
+        for cell in cells:
+            name, kind = cell["name"], cell["kind"]
+            if kind in ROW_KINDS:
+                groups.append(row_cell(name, cell_sizes[name], ROW_KINDS[kind]))
+            elif kind == "converter":
+                groups.append(converter_cell(name, cell_sizes[name], corner, data[name]))
+            else:
+                groups.append(tie_cell(name, cell_sizes[name], read_tie(char, name, corner)))
+        tables = templates(data[converters[0]]) if converters else []
+        texts[f"cordial_{corner['name']}.lib"] = library(corner, groups, tables)
     return texts
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", required=True, help="sign-off TOML with [[corner]] tables")
-    parser.add_argument("--lef", required=True, nargs="+", help="LEF files with the CORDIAL macros")
+    parser.add_argument("--gds", required=True, nargs="+", help="the GDS of every cell of the table, one per cell")
+    parser.add_argument("--table", default=str(cell_table.TABLE), help="the cell table")
     parser.add_argument("--char", required=True, help="folder with the characterisation results of every corner")
     parser.add_argument("--out", required=True, help="folder for the Liberty files")
     args = parser.parse_args(argv)
 
     # every corner is built before any file is written, so a failure leaves no partial set
     try:
-        texts = build(args.config, args.lef, args.char)
+        texts = build(args.config, args.gds, args.char, args.table)
     except LibertyError as error:
         print(f"lib_writer.py: error: {error}", file=sys.stderr)
         return 1

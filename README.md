@@ -92,5 +92,6 @@ klayout.db stands in for PDKMaster in these places:
 
 Liberty files are read with liberty-parser and written by it from the groups that
 char/lib_writer.py builds, and the project itself still writes the first line naming the generator
-(liberty-parser writes no comments) and the text of each number, and reads the LEF macros that give
-each cell its area and pins.
+(liberty-parser writes no comments) and the text of each number. The writer takes its cells from
+the cell table and each cell's width and pins from its GDS, through the functions of layout/lef.py
+that write the LEF, so the LEF and the Liberty get the width from the same prBoundary.
