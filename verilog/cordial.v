@@ -52,3 +52,37 @@ module cordial_tiehi_vddl (
     assign Y = 1'b1;
 endmodule
 `endcelldefine
+
+`celldefine
+module cordial_lcmlc_x4 (
+`ifdef USE_POWER_PINS
+    inout wire VDD,
+    inout wire VDDL,
+    inout wire VSS,
+`endif
+    input wire A,
+    output wire Z
+);
+    assign Z = A;
+    specify
+        (A +=> Z) = (145.3, 253);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module cordial_cmlc_x1 (
+`ifdef USE_POWER_PINS
+    inout wire VDD,
+    inout wire VDDL,
+    inout wire VSS,
+`endif
+    input wire A,
+    output wire Z
+);
+    assign Z = A;
+    specify
+        (A +=> Z) = (131.7, 248.6);
+    endspecify
+endmodule
+`endcelldefine
