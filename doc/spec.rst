@@ -1441,12 +1441,15 @@ yet.
 Characterisation
 ----------------
 
-``char/characterise.py`` runs ngspice on ``build/extracted/cordial_lcmlc_x1.spice``, the netlist
+``char/characterise.py --cell CELL`` runs ngspice on ``build/extracted/CELL.spice``, the netlist
 that ``signoff extract`` writes, with the kit's models and .spiceinit at each corner's process,
-temperature and ``vddl``. Each run has its own folder under build/char and one thread, a pool as
-wide as the cores runs them, and any ngspice error or missing reading stops the whole
-characterisation with no Liberty written. ``char/lib_writer.py`` then writes the converter's cell
-into lib/cordial_tt_27C.lib and lib/cordial_ss_m40C.lib, and ``make lib`` runs both.
+temperature and ``vddl``, and with the cell's own step_ns from its [[cell]] table in
+signoff/cordial.toml. ``make lib`` runs it for every converter of the cell table. Each run has its
+own folder under build/char/CELL and one thread, a pool of NUM_CORES workers (by default every
+core) runs them, and any ngspice error or missing reading stops the whole characterisation with no
+Liberty written. ``char/lib_writer.py`` then writes every cell of the table into
+lib/cordial_tt_27C.lib and lib/cordial_ss_m40C.lib. It takes each cell's area from the prBoundary
+of its GDS, as the LEF writer does, and the attributes of each cell from its kind in the table.
 
 The tables are indexed by the input transition at A (1, 3, 10, 30, 100, 300 and 1000 ns, 20% to
 80%) and by the load at Z (0, 5, 10, 20, 40, 70 and 100 fF). Every run starts from the operating
@@ -1460,29 +1463,74 @@ draws in the first part of a falling run, fall_power comes out negative there, a
 comparison bench. Leakage is taken in both input states and the input capacitance of A is the
 charge drawn over its swing with VDDL applied.
 
-In the run of this specification (``make commit-views``) the characterisation took 102 ngspice
-runs at each corner, 204 runs in about 20 s on 8 cores shared with other runs. signoff's arcs check
-re-simulates one point of every table and the capacitance, leakage and energy, and all 24 items
-agree at both corners in the sign-off run of this specification.
+In the run of this specification (``make commit-views NUM_CORES=3``) each converter took 218
+ngspice runs (116 at tt_27C, where the settling step took one more round, and 102 at ss_m40C), and
+the three converters took 43 s, 67 s and 39 s on 3 workers. signoff's arcs check re-simulates one
+point of every table and the capacitance, leakage and energy, and all 60 items agree at both
+corners in ``signoff run signoff/cordial.toml --only lef,liberty,logic,arcs,rebuilt,original,pex``.
 
-.. list-table:: cordial_lcmlc_x1 in the Liberty, 1 ns transition
+.. list-table:: The converters in the Liberty, 1 ns transition at A and 100 fF at Z
    :header-rows: 1
 
    * - figure
-     - tt_27C, 0.20 V
-     - ss_m40C, 0.40 V
+     - corner
+     - cordial_lcmlc_x1
+     - cordial_lcmlc_x4
+     - cordial_cmlc_x1
    * - capacitance of A
+     - tt_27C, 0.20 V
      - 10.97 fF
+     - 30.01 fF
+     - 7.44 fF
+   * -
+     - ss_m40C, 0.40 V
      - 8.75 fF
+     - 21.35 fF
+     - 6.70 fF
+   * - rise delay
+     - tt_27C
+     - 169.0 ns
+     - 150.6 ns
+     - 140.8 ns
+   * -
+     - ss_m40C
+     - 24.5 ns
+     - 19.4 ns
+     - 21.5 ns
+   * - fall delay
+     - tt_27C
+     - 255.5 ns
+     - 255.4 ns
+     - 251.6 ns
+   * -
+     - ss_m40C
+     - 229.4 ns
+     - 238.8 ns
+     - 227.4 ns
    * - leakage, A high
+     - tt_27C
      - 593 pW
+     - 1.96 nW
+     - 605 pW
+   * -
+     - ss_m40C
      - 3.19 pW
+     - 13.4 pW
+     - 1.91 pW
    * - leakage, A low
+     - tt_27C
      - 62.1 nW
+     - 62.6 nW
+     - 62.1 nW
+   * -
+     - ss_m40C
+     - 588 nW
+     - 588 nW
      - 588 nW
 
 The Verilog model's specify block takes each arc's delay at the first transition and the first
-load of its table, (A +=> Z) = (150.8, 250.9) ns from the tt_27C Liberty.
+load of its table. From the tt_27C Liberty these are (A +=> Z) = (150.8, 250.9) ns for
+cordial_lcmlc_x1, (145.3, 253) ns for cordial_lcmlc_x4 and (131.7, 248.6) ns for cordial_cmlc_x1.
 
 VDDL presence flag
 ------------------
