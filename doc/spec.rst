@@ -237,10 +237,10 @@ Level converter
 
 cordial_lcmlc_x1 is the low-voltage current-mirror level converter of "A 16 ns, 28 fJ Wide-Range
 Subthreshold Level Converter Using Low-Voltage Current Mirror", Section 3.1 (Structure of LCM
-LC). A swings between VSS and VDDL, and Z = A swings between VSS and VDD. The schematic is
-``cells/cordial_lcmlc_x1.cdl`` and the layout generator ``layout/cordial_lcmlc_x1.py``, which
-reads every width, length and finger count from its ``SIZES`` table. The sizes come from the
-sizing study below.
+LC). A swings between VSS and VDDL, and Z = A swings between VSS and VDD. One generator,
+``layout/converter.py``, draws it and the two other converters (see Converter family), and writes
+their schematics ``cells/<cell>.cdl`` from the same sizes and options. It reads every width,
+length and finger count from its ``SIZES`` table, and the sizes come from the sizing study below.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ to corner, which puts its left edge at 5.57. MP0's three fingers and the tie mak
 2.89 um wide. The right VDD NWell starts 1.79 um past the island, which again leaves 1.80 um
 corner to corner, and the output stack follows. The NMOS strip and MN0 are shorter than the room
 they have, so they do not set the width. The floorplan allows up to 25 sites, and
-``tests/test_lcmlc_layout.py`` checks a length of MN1 and MN2 just inside and just past that
+``tests/test_converter_layout.py`` checks a length of MN1 and MN2 just inside and just past that
 limit.
 
 Gates are joined in poly where the floorplan allows. MN2, MP0, MN0 and the cascodes share one A

@@ -15,11 +15,11 @@ MACHINE = {key: value for key, value in os.environ.items() if not key.startswith
 
 @pytest.fixture
 def scratch(tmp_path):
-    """A copy of the Makefile alone, so that nothing the goals run can reach the project."""
+    """A copy of the Makefile and the cell table it reads, so that nothing the goals run can reach the project."""
     folder = tmp_path / "project"
-    folder.mkdir()
-    shutil.copy(ROOT / "Makefile", folder)
-    shutil.copy(ROOT / "requirements.txt", folder)
+    for name in ("Makefile", "requirements.txt", "cells/table.txt"):
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
     return folder
 
 
@@ -98,3 +98,10 @@ def test_set_up_machine_passes(scratch, goal):
 def test_goal_that_needs_nothing_ignores_the_machine(scratch):
     result = make(scratch, "cells", without("PDK_ROOT", "FLOW_HOME") | {"PATH": "/nonexistent"})
     assert result.returncode == 0, result.stderr
+
+
+def test_missing_cell_table_stops(scratch):
+    (scratch / "cells" / "table.txt").unlink()
+    result = make(scratch, "cells", MACHINE)
+    assert result.returncode != 0
+    assert "the cell table cells/table.txt is missing or lists no cell" in result.stdout + result.stderr
