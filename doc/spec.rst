@@ -294,6 +294,55 @@ landing joins B in Metal1. BN and AN run on two Metal2 trunks at y = 1.345 and 1
 track because the mirror current that charges it is far larger than the current of MP0 that
 charges AN. The A pin is reachable in Metal2 above y = 2.13.
 
+Converter family
+~~~~~~~~~~~~~~~~
+
+``layout/converter.py`` draws three converters from one floorplan. Each variant names its sizes
+and two options, the cascodes MP1C and MP2C and the stacked output, and the generator writes the
+layout and the CDL from them. ``cells/table.txt`` lists every cell of the library, and the
+Makefile, the layout and LEF writers, the Liberty writer and the block read it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - circuit
+     - sites
+     - A, Z track lines
+   * - cordial_lcmlc_x1
+     - cascoded mirror, stacked output inverter, sizes of the sizing study
+     - 25 (12.00 um)
+     - 7.68, 11.52
+   * - cordial_lcmlc_x4
+     - as the x1, with four units each of MN2, MP2 and MP2C, and two stacks of the output
+       inverter at 0.60 um per device (four times the x1's width)
+     - 36 (17.28 um)
+     - 12.00, 15.84
+   * - cordial_cmlc_x1
+     - the x1 without MP1C and MP2C (MP1 diode-connected, MP2 its plain mirror) and with an
+       unstacked output inverter MP3 and MN3
+     - 25 (12.00 um)
+     - 7.68, 11.52
+
+MN2, MP2 and MP2C of the x4 are units of the x1's size, so the ratio of the two pull-downs stays a
+count (four units of MN2 against MN1 and a mirror gain of 12) and BN keeps the x1's edge rate
+under four times the gate load. The four MP2C fingers have an Activ run of their own left of the
+four MP2 fingers, so that the B bar under MP2 and MP1 crosses no cascode gate, and their shared
+nodes (N2) are joined on Metal2 across the mirror. MN2's four fingers lie in one run with their
+BN columns on the BN trunk.
+
+The x4 is 36 sites wide, where two sites more than the x1 (27) were aimed at. The mirror strip
+sets the width, as in the x1: the four units of MP2 and of MP2C add 4.3 um to it, and the island,
+its two NWell clearances and the output stack follow unchanged apart from the output's second
+stack. In this floorplan every PMOS lies in one row of the upper half, and the island with its
+two clearances of 1.79 um and the well enclosures takes 7.1 um of that row, so the 9.5 um of
+mirror and output PMOS alone leave no way to 12.96 um. The shortfall stands in
+``signoff/pending``.
+
+cordial_cmlc_x1 keeps the x1's footprint. The generator places its island where the x1's is, and
+its output stack so that Z falls on the x1's column, so the two cells have the same width and
+their A and Z pins on the same track lines, and one can replace the other in a placed block.
+
 Sizing study
 ------------
 
