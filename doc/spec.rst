@@ -283,7 +283,7 @@ to corner, which puts its left edge at 5.57. MP0's three fingers and the tie mak
 2.89 um wide. The right VDD NWell starts 1.79 um past the island, which again leaves 1.80 um
 corner to corner, and the output stack follows. The NMOS strip and MN0 are shorter than the room
 they have, so they do not set the width. The floorplan allows up to 25 sites, and
-``tests/test_lcmlc_layout.py`` checks a length of MN1 and MN2 just inside and just past that
+``tests/test_converter_layout.py`` checks a length of MN1 and MN2 just inside and just past that
 limit.
 
 Gates are joined in poly where the floorplan allows. MN2, MP0, MN0 and the cascodes share one A
