@@ -10,6 +10,9 @@ export SDC_FILE = $(BLOCK_HOME)/constraint.sdc
 
 # CORDIAL views
 CORDIAL_CELLS := $(shell python3 $(PROJECT_HOME)/layout/cell_table.py)
+ifeq ($(CORDIAL_CELLS),)
+$(error the cell table cells/table.txt cannot be read, see the line above)
+endif
 export ADDITIONAL_LEFS = $(PROJECT_HOME)/lef/cordial.lef
 export ADDITIONAL_TYP_LIBS = $(PROJECT_HOME)/lib/cordial_tt_27C.lib
 export ADDITIONAL_GDS = $(foreach cell,$(CORDIAL_CELLS),$(PROJECT_HOME)/build/gds/$(cell).gds)
