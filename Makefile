@@ -5,20 +5,11 @@ YIELD_CONFIG := signoff/cordial_yield.toml
 CELL_TABLE := cells/table.txt
 NUM_CORES ?= $(shell nproc)
 
-# the cell table, read by make itself so that no goal needs a tool for it: each row becomes one
-# word with its columns joined by ^, and comment rows are dropped
-space := $(subst ,, )
-define newline
-
-
-endef
-hash := \#
-TABLE_ROWS := $(filter-out $(hash)%,$(subst $(newline), ,$(subst $(space),^,$(file < $(CELL_TABLE)))))
-table_column = $(word $(1),$(subst ^, ,$(2)))
-CELLS := $(foreach row,$(TABLE_ROWS),$(call table_column,1,$(row)))
-CONVERTERS := $(foreach row,$(TABLE_ROWS),$(if $(filter converter,$(call table_column,2,$(row))),$(call table_column,1,$(row))))
+# the cell table, through its reader, which stops on a malformed row
+CELLS := $(shell python3 layout/cell_table.py)
+CONVERTERS := $(shell python3 layout/cell_table.py --kind converter)
 ifeq ($(CELLS),)
-$(error the cell table $(CELL_TABLE) is missing or lists no cell)
+$(error the cell table $(CELL_TABLE) cannot be read, see the line above)
 endif
 GDS := $(CELLS:%=build/gds/%.gds)
 

@@ -17,9 +17,20 @@ MACHINE = {key: value for key, value in os.environ.items() if not key.startswith
 def scratch(tmp_path):
     """A copy of the Makefile and the cell table it reads, so that nothing the goals run can reach the project."""
     folder = tmp_path / "project"
-    for name in ("Makefile", "requirements.txt", "cells/table.txt"):
-        (folder / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(ROOT / name, folder / name)
+    for path in ("Makefile", "requirements.txt", "layout/cell_table.py", "cells/table.txt"):
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, folder / path)
+    return folder
+
+
+def python_only(tmp_path):
+    """A PATH folder that holds python3 alone, which the Makefile needs to read the cell table."""
+    folder = tmp_path / "python"
+    folder.mkdir()
+    # python3 on PATH may be a shim that needs more of PATH, so the interpreter it runs is linked
+    real = subprocess.run(["python3", "-c", "import sys; print(sys.executable)"], env=MACHINE,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    (folder / "python3").symlink_to(real)
     return folder
 
 
@@ -81,7 +92,7 @@ def test_missing_tool_stops(scratch, tmp_path, tool):
             found = shutil.which(other)
             assert found, f"{other} is not on PATH"
             (tools / other).symlink_to(found)
-    result = make(scratch, "ci", MACHINE | {"PATH": str(tools)})
+    result = make(scratch, "ci", MACHINE | {"PATH": f"{tools}:{python_only(tmp_path)}"})
     assert stopped(result)
     [line] = setup_lines(result)
     assert line.startswith(f"make ci: {tool} is not on PATH. It must be ")
@@ -95,13 +106,13 @@ def test_set_up_machine_passes(scratch, goal):
     assert not setup_lines(result)
 
 
-def test_goal_that_needs_nothing_ignores_the_machine(scratch):
-    result = make(scratch, "cells", without("PDK_ROOT", "FLOW_HOME") | {"PATH": "/nonexistent"})
+def test_goal_that_needs_nothing_ignores_the_machine(scratch, tmp_path):
+    result = make(scratch, "cells", without("PDK_ROOT", "FLOW_HOME") | {"PATH": str(python_only(tmp_path))})
     assert result.returncode == 0, result.stderr
 
 
-def test_missing_cell_table_stops(scratch):
-    (scratch / "cells" / "table.txt").unlink()
-    result = make(scratch, "cells", MACHINE)
+def test_without_python_the_table_stops_every_goal(scratch):
+    result = make(scratch, "cells", MACHINE | {"PATH": "/nonexistent"})
     assert result.returncode != 0
-    assert "the cell table cells/table.txt is missing or lists no cell" in result.stdout + result.stderr
+    assert "the cell table cells/table.txt cannot be read" in result.stderr
+    assert not result.stdout
