@@ -39,12 +39,12 @@ def with_fallback(text):
     return text.replace("Initial Transient Solution", FALLBACK + "Initial Transient Solution", 1)
 
 
-def run_post(post, folder, text=None):
-    """Run post in folder as signoff does, after writing text as the deck's log if given."""
+def run_post(post, folder, text=None, arguments=()):
+    """Run post with arguments in folder as signoff does, after writing text as the deck's log if given."""
     if text is not None:
         (folder / "run.log").write_text(text)
     environment = os.environ | {"SIGNOFF_DIR": str(folder)}
-    return subprocess.run([sys.executable, str(post)], cwd=ROOT, env=environment,
+    return subprocess.run([sys.executable, str(post), *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
 
