@@ -1,9 +1,10 @@
-"""Static currents of cordial_lcmlc_x1 settled by a long transient from two starts.
+"""Static currents of the converters named on the command line, settled by a long transient from two starts.
 
 A net with no DC path, such as a gate left open, has no operating point that ngspice can be
 trusted to find. Its state is set by leakage and gate tunnelling currents of well under 1 pA, so
 every internal net is started once at VSS and once at VDD and left to settle. The two ends must
-agree. Run by signoff as a command bench, once for each corner."""
+agree. Run by signoff as a command bench, once for each corner, with the short names of the
+converters (lcmlc_x1 for cordial_lcmlc_x1)."""
 
 import os
 import sys
@@ -17,8 +18,6 @@ sys.path.append(str(ROOT / "char"))
 
 import ngspice_batch
 
-CELL = "cordial_lcmlc_x1"
-CONVERTER = "lcmlc_x1"
 PORTS = ("A", "Z", "VDD", "VDDL", "VSS")
 TERMINALS = ("vdd", "vddl", "a", "vss")
 SPAN_V = 0.20
@@ -57,7 +56,11 @@ class SettledError(ReadingError):
     pass
 
 
-def internal_nets(text, cell=CELL):
+def cell_name(converter):
+    return f"cordial_{converter}"
+
+
+def internal_nets(text, cell):
     """Every net of the cell's subcircuit that is not a port, from a SPICE netlist."""
     nets = None
     ports = ()
@@ -98,13 +101,13 @@ def state_levels(state, vddl):
     return vddl_share * vddl + vddl_span * SPAN_V, a_share * vddl + a_span * SPAN_V
 
 
-def value_names(state):
-    names = [f"{CONVERTER}_i{terminal}_{state}_pa" for terminal in TERMINALS]
-    return names + [f"{CONVERTER}_z_{state}_v"]
+def value_names(converter, state):
+    names = [f"{converter}_i{terminal}_{state}_pa" for terminal in TERMINALS]
+    return names + [f"{converter}_z_{state}_v"]
 
 
-def deck(header, netlist, nets, vdd, vddl, start):
-    lines = [f"* {CELL} settled from every internal net at {start:g} V",
+def deck(converter, header, netlist, nets, vdd, vddl, start):
+    lines = [f"* {cell_name(converter)} settled from every internal net at {start:g} V",
              f'.include "{header}"', f'.include "{netlist}"']
     for state in STATES:
         supply, a = state_levels(state, vddl)
@@ -112,7 +115,7 @@ def deck(header, netlist, nets, vdd, vddl, start):
                   f"Vvddl_{state} vddl_{state} 0 {supply:.9g}",
                   f"Va_{state} a_{state} 0 {a:.9g}",
                   f"Vvss_{state} vss_{state} 0 0",
-                  f"X{state} a_{state} z_{state} vdd_{state} vddl_{state} vss_{state} {CELL}",
+                  f"X{state} a_{state} z_{state} vdd_{state} vddl_{state} vss_{state} {cell_name(converter)}",
                   ".ic " + " ".join([f"v(z_{state})={start:g}"] + [f"v(x{state}.{net})={start:g}" for net in nets])]
     # trapezoidal integration stopped some runs part way with "Timestep too small" and let the
     # starts of the fault-free cell at other sizes differ by up to 0.4%, so the run integrates by
@@ -123,9 +126,9 @@ def deck(header, netlist, nets, vdd, vddl, start):
     for state in STATES:
         for terminal in TERMINALS:
             lines += [f"meas tran mean_{terminal}_{state} avg i(v{terminal}_{state}) from={begin} to={STOP_S:.6g}",
-                      f"let {CONVERTER}_i{terminal}_{state}_pa = -mean_{terminal}_{state} * 1e12"]
-        lines += [f"meas tran {CONVERTER}_z_{state}_v avg v(z_{state}) from={begin} to={STOP_S:.6g}",
-                  "print " + " ".join(value_names(state)[:len(TERMINALS)])]
+                      f"let {converter}_i{terminal}_{state}_pa = -mean_{terminal}_{state} * 1e12"]
+        lines += [f"meas tran {converter}_z_{state}_v avg v(z_{state}) from={begin} to={STOP_S:.6g}",
+                  "print " + " ".join(value_names(converter, state)[:len(TERMINALS)])]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -138,43 +141,50 @@ def difference_pct(first, second):
     return difference / max(abs(first), abs(second)) * 100
 
 
-def settle(starts, vdd, vddl):
-    """starts maps each start to its values; return the figures of the settled state, or raise."""
+def settle(converter, starts, vdd, vddl):
+    """starts maps each start to its values; return the figures of the settled state and the widest
+    difference between the starts as (percent, words), or raise."""
     if len(starts) != 2:
-        raise SettledError(f"{len(starts)} starts were run, not 2")
+        raise SettledError(f"{converter}: {len(starts)} starts were run, not 2")
     (low_start, low), (high_start, high) = starts.items()
     figures = {}
     spread = (0.0, "none above the floor")
     for state in STATES:
         for values, start in ((low, low_start), (high, high_start)):
-            currents = {terminal: values[f"{CONVERTER}_i{terminal}_{state}_pa"] for terminal in TERMINALS}
-            check_sum(currents, f"{state}, started at {start}", SettledError, SUM_FLOOR_PA, SUM_SHARE)
+            currents = {terminal: values[f"{converter}_i{terminal}_{state}_pa"] for terminal in TERMINALS}
+            check_sum(currents, f"{converter}, {state}, started at {start}", SettledError, SUM_FLOOR_PA, SUM_SHARE)
 
         for terminal in TERMINALS:
-            name = f"{CONVERTER}_i{terminal}_{state}_pa"
+            name = f"{converter}_i{terminal}_{state}_pa"
             difference = difference_pct(low[name], high[name])
             if difference > AGREE_PCT:
-                raise SettledError(f"{state}: the {terminal.upper()} current settles at {low[name]:.6g} pA from "
-                                   f"{low_start} and at {high[name]:.6g} pA from {high_start}, {difference:.3g}% "
+                raise SettledError(f"{converter}, {state}: the {terminal.upper()} current settles at {low[name]:.6g} pA "
+                                   f"from {low_start} and at {high[name]:.6g} pA from {high_start}, {difference:.3g}% "
                                    f"apart, more than {AGREE_PCT:g}%")
             if difference > spread[0]:
-                spread = (difference, f"{terminal.upper()}, {state}")
+                spread = (difference, f"{converter}, {terminal.upper()}, {state}")
             figures[name] = (low[name] + high[name]) / 2
 
-        name = f"{CONVERTER}_z_{state}_v"
+        name = f"{converter}_z_{state}_v"
         if abs(low[name] - high[name]) > Z_AGREE_V:
-            raise SettledError(f"{state}: Z settles at {low[name]:.6g} V from {low_start} and at "
+            raise SettledError(f"{converter}, {state}: Z settles at {low[name]:.6g} V from {low_start} and at "
                                f"{high[name]:.6g} V from {high_start}, more than {Z_AGREE_V * 1000:g} mV apart")
         figures[name] = (low[name] + high[name]) / 2
 
     for state in STATES:
         supply, _ = state_levels(state, vddl)
-        power = (vdd * figures[f"{CONVERTER}_ivdd_{state}_pa"]
-                 + supply * figures[f"{CONVERTER}_ivddl_{state}_pa"])
-        figures[f"{CONVERTER}_power_{state}_pw"] = power
-    figures[f"{CONVERTER}_iref_top_na"] = figures[f"{CONVERTER}_ivdd_alow_top_pa"] / 1000
-    figures["start_spread_pct"] = spread[0]
-    return figures, spread[1]
+        power = (vdd * figures[f"{converter}_ivdd_{state}_pa"]
+                 + supply * figures[f"{converter}_ivddl_{state}_pa"])
+        figures[f"{converter}_power_{state}_pw"] = power
+    figures[f"{converter}_iref_top_na"] = figures[f"{converter}_ivdd_alow_top_pa"] / 1000
+    return figures, spread
+
+
+def widest(spreads):
+    """The widest of the (percent, words) spreads of every converter."""
+    if not spreads:
+        raise SettledError("no converter was settled")
+    return max(spreads, key=lambda spread: spread[0])
 
 
 def environment(name):
@@ -191,35 +201,53 @@ def number(name):
         raise SettledError(f"{name} is {word!r}, not a number") from None
 
 
-def main():
+def run_starts(converter, folder, header, netlist, nets, vdd, vddl):
+    """Run the deck of converter from both starts in folders of its own, and return {start: values}."""
+    names = [name for state in STATES for name in value_names(converter, state)]
+    starts = {}
+    for start, level in (("VSS", 0.0), ("VDD", vdd)):
+        run = folder / converter / f"start_{start.lower()}"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / ".spiceinit").write_text(ngspice_batch.spiceinit_text(SettledError))
+        (run / DECK_FILE).write_text(deck(converter, header, netlist, nets, vdd, vddl, level))
+        log = ngspice_batch.run(run, DECK_FILE, SettledError)
+        check_log(log, run / ngspice_batch.LOG_FILE, SettledError)
+        starts[start] = read_values(run / ngspice_batch.LOG_FILE, names, SettledError)
+    return starts
+
+
+def main(converters):
+    if not converters:
+        raise SettledError("name the converters to settle, as lcmlc_x1")
+    if len(set(converters)) != len(converters):
+        raise SettledError(f"a converter is named twice: {' '.join(converters)}")
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     vdd, vddl = number("SIGNOFF_VDD"), number("SIGNOFF_VDDL")
     if not netlist.is_file():
         raise SettledError(f"{netlist} is missing")
-    nets = internal_nets(netlist.read_text(errors="replace"))
+    text = netlist.read_text(errors="replace")
+    nets = {converter: internal_nets(text, cell_name(converter)) for converter in converters}
 
-    names = [name for state in STATES for name in value_names(state)]
-    starts = {}
-    for start, level in (("VSS", 0.0), ("VDD", vdd)):
-        run = folder / f"start_{start.lower()}"
-        run.mkdir(exist_ok=True)
-        (run / ".spiceinit").write_text(ngspice_batch.spiceinit_text(SettledError))
-        (run / DECK_FILE).write_text(deck(header, netlist, nets, vdd, vddl, level))
-        log = ngspice_batch.run(run, DECK_FILE, SettledError)
-        check_log(log, run / ngspice_batch.LOG_FILE, SettledError)
-        starts[start] = read_values(run / ngspice_batch.LOG_FILE, names, SettledError)
+    figures, spreads = {}, []
+    for converter in converters:
+        starts = run_starts(converter, folder, header, netlist, nets[converter], vdd, vddl)
+        found, spread = settle(converter, starts, vdd, vddl)
+        figures |= found
+        spreads.append(spread)
+    spread = widest(spreads)
 
-    figures, widest = settle(starts, vdd, vddl)
-    print(f"{len(nets)} internal nets started at VSS and at VDD: {' '.join(nets)}")
-    print(f"widest difference between the starts: {widest}")
+    for converter in converters:
+        print(f"{converter}: {len(nets[converter])} internal nets started at VSS and at VDD: {' '.join(nets[converter])}")
+    print(f"widest difference between the starts: {spread[1]}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"start_spread_pct = {spread[0]:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except ReadingError as error:
         sys.exit(f"settled: {error}")
