@@ -233,6 +233,11 @@ class Floorplan:
         if self.sites > max_sites:
             raise TemplateError(f"{name} needs {self.sites} sites, more than {max_sites}")
         self.width = grid(self.sites * rows.SITE_WIDTH)
+        if footprint and (self.sites, self.a_track, self.z_track) != (footprint.sites, footprint.a_track,
+                                                                      footprint.z_track):
+            raise TemplateError(f"{name} leaves the footprint of {footprint.name}: {self.sites} sites, A at"
+                                f" {self.a_track:.2f} and Z at {self.z_track:.2f}, against {footprint.sites},"
+                                f" {footprint.a_track:.2f} and {footprint.z_track:.2f}")
 
     def _place_island(self, left):
         """MP0 and its tie from left on, moved right until a VDDL column lies under a track line."""

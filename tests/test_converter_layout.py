@@ -52,8 +52,11 @@ def test_reference_has_the_x1_width_and_pins():
 
 # listed miss: the footprint's pins are not enforced, and this size draws A two tracks left of the x1's
 def test_reference_size_that_moves_its_a_pin_fails():
-    with pytest.raises(TemplateError):
-        plan("cordial_cmlc_x1", MN1_l=1.80, MN2_l=1.80)
+    # MN1 and MN2 at 1.77 um keep the island where the x1's is, at 1.78 um MP0's other VDDL column
+    # takes the A pin
+    plan("cordial_cmlc_x1", MN1_l=1.77, MN2_l=1.77)
+    with pytest.raises(TemplateError, match="leaves the footprint of cordial_lcmlc_x1: 25 sites, A at 6.72"):
+        plan("cordial_cmlc_x1", MN1_l=1.78, MN2_l=1.78)
 
 
 def test_reference_has_no_cascodes_and_one_output_pair():
