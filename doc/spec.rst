@@ -940,6 +940,60 @@ the A-high static power reaches 7.16 pW against the 4.1 pW of static_power_ahigh
 [[fault]] entry points at that row. With the earlier sizes the same fault raised it to 2.99 pW
 only, inside the bound, and stood as a listed miss.
 
+The static and settled benches hold all three converters, and ``benches/static.py`` takes the
+largest difference of static_agreement over every converter and input state. The x4 and the
+reference have rows of their own on the x1's rules, named with the cell's short name
+(iref_min_lcmlc_x4_tt, static_power_ahigh_cmlc_x1_ss and so on). The least reference current keeps
+the x1's bounds of 10 nA and 12 nA, because MN1 is the same device in every converter. The other
+bounds are twice each cell's own figure below, or a factor of 2 either side of it at the top of
+the span. The figures come from ``signoff sim signoff/cordial.toml static settled --corner
+tt_27C,ss_m40C`` on the extracted cells, in which every row of the two cells is met.
+
+.. list-table:: Settled static power of the x4 and the reference
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - A low, vddl
+     - A high, vddl
+     - A low, vddl + 0.20 V
+     - A high, vddl + 0.20 V
+     - VDDL absent
+   * - cordial_lcmlc_x4
+     - tt_27C
+     - 62.6 nW
+     - 1956 pW
+     - 2.33 uW
+     - 1906 pW
+     - 831 pW
+   * - cordial_lcmlc_x4
+     - ss_m40C
+     - 588 nW
+     - 13.5 pW
+     - 7.03 uW
+     - 11.3 pW
+     - 17.4 pW
+   * - cordial_cmlc_x1
+     - tt_27C
+     - 62.1 nW
+     - 605 pW
+     - 2.33 uW
+     - 612 pW
+     - 304 pW
+   * - cordial_cmlc_x1
+     - ss_m40C
+     - 588 nW
+     - 1.91 pW
+     - 7.04 uW
+     - 1.92 pW
+     - 1.56 pW
+
+With A low every converter draws the reference current of MN1, which is one device in all three,
+so the three A-low columns agree within 1%. With A high the x4 draws 3.3 times the x1's power at
+tt_27C (1956 pW against 593 pW), because its four MN2 units and their mirror leak four times as
+much. The reference draws about as much as the x1 at tt_27C and 0.6 times at ss_m40C (1.91 pW
+against 3.19 pW), where the x1's cascode gates, which A holds at VDDL, add their leakage.
+
 signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the locked
 row powerdown_z_lcmlc_x1 is judged there over its 30 samples, with the power-down bench of the
 next section. In the runs of the power-down table Z stays below 0.07 uV at tt_27C over those
