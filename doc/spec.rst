@@ -989,10 +989,10 @@ tt_27C,ss_m40C`` on the extracted cells, in which every row of the two cells is 
      - 1.56 pW
 
 With A low every converter draws the reference current of MN1, which is one device in all three,
-so the three A-low columns agree within 1%. With A high the x4 draws 3.3 times the x1's power at
-tt_27C (1956 pW against 593 pW), because its four MN2 units and their mirror leak four times as
-much. The reference draws about as much as the x1 at tt_27C and 0.6 times at ss_m40C (1.91 pW
-against 3.19 pW), where the x1's cascode gates, which A holds at VDDL, add their leakage.
+so the three A-low columns agree within 1%. With A high the x4, which has four times the x1's
+MN2, MP2 and MP2C and of its output stack, draws 3.3 times the x1's power at tt_27C (1956 pW
+against 593 pW). The reference draws about as much as the x1 at tt_27C (605 pW) and 0.6 times
+as much at ss_m40C (1.91 pW against 3.19 pW). No run here splits these currents by device.
 
 signoff draws the mismatch samples of a row that names no corners at tt_27C alone, so the locked
 row powerdown_z_lcmlc_x1 is judged there over its 30 samples, with the power-down bench of the
