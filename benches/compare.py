@@ -1,4 +1,4 @@
-"""Delay, energy per transition and static power of cordial_lcmlc_x1 and sg13g2_buf_1 from what
+"""Delay, energy per transition and static power of the converters and sg13g2_buf_1 from what
 benches/compare.sp printed."""
 
 import os
@@ -10,7 +10,12 @@ from readings import ReadingError, read_values
 
 LOG_FILE = "run.log"
 # the supplies of each cell, and the supply that A swings to
-CELLS = {"lcmlc_x1": (["vdd", "vddl"], "vddl"), "buf_1": (["vdd"], "vdd")}
+CELLS = {
+    "lcmlc_x1": (["vdd", "vddl"], "vddl"),
+    "lcmlc_x4": (["vdd", "vddl"], "vddl"),
+    "cmlc_x1": (["vdd", "vddl"], "vddl"),
+    "buf_1": (["vdd"], "vdd"),
+}
 STATES = ["alow", "ahigh"]
 PERIODS = ["third", "last"]
 SETTLED_PCT = 1.0

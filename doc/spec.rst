@@ -1142,21 +1142,22 @@ minutes on 2 cores, and a whole CI run there would pass CI's limit of 120 minute
 Comparison with sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench ``benches/compare.sp`` runs cordial_lcmlc_x1 and the kit's sg13g2_buf_1 side by side
-under the paper's conditions of Section 4.1: 1 MHz, 1 ns edges, VDD at 1.2 V and the same load on
-both outputs. The converter's VDDL is the corner's ``vddl``, 0.20 V at tt_27C and 0.40 V at
-ss_m40C, where the paper compares at 0.20 V. The buffer runs from VDD alone and its A swings to
-VDD. Both netlists are extracted.
+The bench ``benches/compare.sp`` runs the three converters and the kit's sg13g2_buf_1 side by
+side under the paper's conditions of Section 4.1: 1 MHz, 1 ns edges, VDD at 1.2 V and the same load
+on every output. Each cell has its own supplies and its own source at A. The converters' VDDL is
+the corner's ``vddl``, 0.20 V at tt_27C and 0.40 V at ss_m40C, where the paper compares at 0.20 V.
+The buffer runs from VDD alone and its A swings to VDD. All netlists are extracted.
 
 Delay runs from A crossing half its swing to Z crossing VDD/2. The energy per transition is the
 energy drawn from VDD and VDDL over the fourth input period, less half a period of static power in
 each input state, halved. It includes the charge of the load. Static power is taken from the
 operating point with A held low and held high. ``benches/compare.py`` makes the figures, and it
-prints none when the fourth period's energy differs from the third's by more than 1%. The table
-was made with ``signoff sim signoff/cordial.toml compare --corner tt_27C --at cload=0,100f`` and
-the same command at ss_m40C. Each corner takes about 16 s.
+prints none when the fourth period's energy of any cell differs from its third's by more than 1%.
+The table was made with ``signoff sim signoff/cordial.toml compare --corner tt_27C,ss_m40C --at
+cload=0,100f -j 2``, which takes about 90 s. The load is the deck's ``cload``, and the value that
+signoff writes after the deck overrides the deck's own default of 0.
 
-.. list-table:: cordial_lcmlc_x1 and sg13g2_buf_1 at 1 MHz, extracted cells
+.. list-table:: The converters and sg13g2_buf_1 at 1 MHz, extracted cells
    :header-rows: 1
 
    * - corner
@@ -1177,6 +1178,22 @@ the same command at ss_m40C. Each corner takes about 16 s.
      - 0.593
    * - tt_27C
      - 0
+     - cordial_lcmlc_x4
+     - 145
+     - 204
+     - 217
+     - 62.6
+     - 1.96
+   * - tt_27C
+     - 0
+     - cordial_cmlc_x1
+     - 132
+     - 235
+     - 112
+     - 62.1
+     - 0.605
+   * - tt_27C
+     - 0
      - sg13g2_buf_1
      - 0.163
      - 0.156
@@ -1193,10 +1210,26 @@ the same command at ss_m40C. Each corner takes about 16 s.
      - 0.593
    * - tt_27C
      - 100 fF
+     - cordial_lcmlc_x4
+     - 150
+     - 207
+     - 247
+     - 62.6
+     - 1.96
+   * - tt_27C
+     - 100 fF
+     - cordial_cmlc_x1
+     - 141
+     - 238
+     - 153
+     - 62.1
+     - 0.605
+   * - tt_27C
+     - 100 fF
      - sg13g2_buf_1
      - 0.453
      - 0.396
-     - 78.8
+     - 78.9
      - 0.112
      - 0.0871
    * - ss_m40C
@@ -1209,10 +1242,26 @@ the same command at ss_m40C. Each corner takes about 16 s.
      - 0.00319
    * - ss_m40C
      - 0
+     - cordial_lcmlc_x4
+     - 15.8
+     - 182
+     - -6.85
+     - 588
+     - 0.0135
+   * - ss_m40C
+     - 0
+     - cordial_cmlc_x1
+     - 15.5
+     - 210
+     - -40.2
+     - 588
+     - 0.00191
+   * - ss_m40C
+     - 0
      - sg13g2_buf_1
      - 0.230
      - 0.225
-     - 5.25
+     - 5.23
      - 0.00704
      - 0.00412
    * - ss_m40C
@@ -1223,6 +1272,22 @@ the same command at ss_m40C. Each corner takes about 16 s.
      - 32.1
      - 588
      - 0.00319
+   * - ss_m40C
+     - 100 fF
+     - cordial_lcmlc_x4
+     - 18.9
+     - 185
+     - 62.4
+     - 588
+     - 0.0135
+   * - ss_m40C
+     - 100 fF
+     - cordial_cmlc_x1
+     - 21.2
+     - 212
+     - 30.5
+     - 588
+     - 0.00191
    * - ss_m40C
      - 100 fF
      - sg13g2_buf_1
@@ -1239,7 +1304,15 @@ high it draws 0.593 nW at tt_27C, nearly all of it MN1's leakage drawn once thro
 times through MP2. The paper gives 0.412 nW for its own converter in 45 nm, which is context and
 no bound.
 
-The converter's energy at ss_m40C with no load is negative. After a falling edge of A, MP0 takes
+cordial_lcmlc_x4 has four times the output stack and four units of MN2, MP2 and MP2C. They take
+3% to 22% off the delays of cordial_lcmlc_x1 and cost 2.4 times its energy at 100 fF at tt_27C.
+Its mirror gain is 12 in place of 3, so MN1's leakage with A high is drawn 13 times in place of 4,
+and its A-high static power is 3.3 times that of cordial_lcmlc_x1 at tt_27C (4.2 times at
+ss_m40C). cordial_cmlc_x1, without the cascodes, rises 19 to 28 ns sooner than cordial_lcmlc_x1
+at tt_27C, falls 3 to 5 ns later, and draws 1.5 to 2.2 times its energy there. The A-low static
+power of the three converters is the same reference current of MN1 within 1%.
+
+The converters' energy at ss_m40C with no load is negative. After a falling edge of A, MP0 takes
 well over 100 ns to charge AN from 0.40 V at -40 C, and MN1 draws its reference current only
 then. The A-low half period therefore draws less charge from VDD than the operating point gives,
 and the static share that the definition subtracts is larger than the static energy drawn. The

@@ -1,3 +1,4 @@
+import itertools
 import math
 import re
 from pathlib import Path
@@ -12,9 +13,8 @@ CASES = ROOT / "tests" / "cases" / "compare"
 DECK = ROOT / "benches" / "compare.sp"
 POST = ROOT / "benches" / "compare.py"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
-CELLS = ["lcmlc_x1", "buf_1"]
+CELLS = ["lcmlc_x1", "lcmlc_x4", "cmlc_x1", "buf_1"]
 KINDS = ["delay_rise_ns", "delay_fall_ns", "energy_fj", "static_alow_nw", "static_ahigh_nw"]
-
 
 
 def run_post(folder, text=None):
@@ -29,62 +29,100 @@ def figures(result):
     return found
 
 
-# tt_27C, 100 fF. Hand calculation from the log: 1.2 V * 232.778 fC + 0.21 V * 0.237817 fC = 279.3835 fJ over
-# the fourth period, static 71.39616 nW with A low and 0.324784 nW with A high, so
-# (279.3835 - 0.5 us * 71.72094 nW) / 2 = 121.7615 fJ.
+# tt_27C, 100 fF. Hand calculation from the log for cordial_lcmlc_x1: 1.2 V * 201.409 fC + 0.20 V *
+# 0.157962 fC = 241.7224 fJ over the fourth period, static 62.09775 nW with A low and 0.593006 nW with
+# A high, so (241.7224 - 0.5 us * 62.69076 nW) / 2 = 105.1885 fJ.
 def test_recorded_run(tmp_path):
     found = figures(run_post(tmp_path, (CASES / "run_log.txt").read_text()))
     assert found == {
-        "lcmlc_x1_delay_rise_ns": "194.381",
-        "lcmlc_x1_delay_fall_ns": "231.534",
-        "lcmlc_x1_energy_fj": "121.762",
-        "lcmlc_x1_static_alow_nw": "71.3962",
-        "lcmlc_x1_static_ahigh_nw": "0.324784",
-        "buf_1_delay_rise_ns": "0.45344",
-        "buf_1_delay_fall_ns": "0.396449",
-        "buf_1_energy_fj": "78.8532",
-        "buf_1_static_alow_nw": "0.112283",
+        "lcmlc_x1_delay_rise_ns": "168.537",
+        "lcmlc_x1_delay_fall_ns": "235.656",
+        "lcmlc_x1_energy_fj": "105.189",
+        "lcmlc_x1_static_alow_nw": "62.0978",
+        "lcmlc_x1_static_ahigh_nw": "0.593006",
+        "lcmlc_x4_delay_rise_ns": "150.174",
+        "lcmlc_x4_delay_fall_ns": "207.058",
+        "lcmlc_x4_energy_fj": "247.397",
+        "lcmlc_x4_static_alow_nw": "62.624",
+        "lcmlc_x4_static_ahigh_nw": "1.95605",
+        "cmlc_x1_delay_rise_ns": "140.535",
+        "cmlc_x1_delay_fall_ns": "238.276",
+        "cmlc_x1_energy_fj": "152.559",
+        "cmlc_x1_static_alow_nw": "62.0928",
+        "cmlc_x1_static_ahigh_nw": "0.604666",
+        "buf_1_delay_rise_ns": "0.453353",
+        "buf_1_delay_fall_ns": "0.396451",
+        "buf_1_energy_fj": "78.8592",
+        "buf_1_static_alow_nw": "0.112284",
         "buf_1_static_ahigh_nw": "0.0870879",
     }
 
 
-# the third period's VDD charge either side of 1% from the fourth's (232.778 fC), VDDL's share of
-# the period energy being 0.05 fJ
-@pytest.mark.parametrize("third, settled", [
-    ("2.3509e-13", True),
-    ("2.3047e-13", True),
-    ("2.3516e-13", False),
-    ("2.3040e-13", False),
+# the third period's VDD charge either side of 1% of the fourth period's energy, VDDL's share
+# being a few hundredths of a fJ (fourth period 241.722 fJ, 527.085 fJ and 336.467 fJ)
+@pytest.mark.parametrize("cell, third, settled", [
+    ("lcmlc_x1", "2.0340e-13", True),
+    ("lcmlc_x1", "1.9942e-13", True),
+    ("lcmlc_x1", "2.0345e-13", False),
+    ("lcmlc_x1", "1.9937e-13", False),
+    ("lcmlc_x4", "4.4358e-13", True),
+    ("lcmlc_x4", "4.3484e-13", True),
+    ("lcmlc_x4", "4.4363e-13", False),
+    ("lcmlc_x4", "4.3479e-13", False),
+    ("cmlc_x1", "2.8314e-13", True),
+    ("cmlc_x1", "2.7758e-13", True),
+    ("cmlc_x1", "2.8319e-13", False),
+    ("cmlc_x1", "2.7753e-13", False),
 ])
-def test_settled_within_one_percent(tmp_path, third, settled):
-    text = with_value((CASES / "run_log.txt").read_text(), "lcmlc_x1_qvdd_third", third)
+def test_settled_within_one_percent(tmp_path, cell, third, settled):
+    text = with_value((CASES / "run_log.txt").read_text(), f"{cell}_qvdd_third", third)
     result = run_post(tmp_path, text)
     if settled:
         figures(result)
     else:
         assert result.returncode != 0
-        assert "lcmlc_x1 has not settled" in result.stderr
+        assert f"{cell} has not settled" in result.stderr
         assert not ANY_FIGURE.search(result.stdout)
+
+
+def truncated(text):
+    """The log cut off after the operating point with A low, as when ngspice stops there."""
+    cut = text.index("Doing analysis", text.index("buf_1_ivss_alow_pa"))
+    return text[:cut]
 
 
 @pytest.mark.parametrize("change, message", [
     pytest.param(lambda text: (CASES / "failed_measure_log.txt").read_text(),
                  "no line 'lcmlc_x1_rise = number'", id="failed_measure"),
-    pytest.param(lambda text: (CASES / "truncated_log.txt").read_text(),
-                 "no line 'lcmlc_x1_rise = number'", id="truncated"),
-    pytest.param(lambda text: with_value(text, "lcmlc_x1_qvdd_last", "2.32.778e-13"),
+    pytest.param(truncated, "no line 'lcmlc_x1_rise = number'", id="truncated"),
+    pytest.param(lambda text: with_value(text, "lcmlc_x1_qvdd_last", "2.01.409e-13"),
                  "not a number", id="garbled"),
+    pytest.param(lambda text: with_value(text, "lcmlc_x4_qvdd_last", "4.39.210e-13"),
+                 "not a number", id="garbled_lcmlc_x4"),
+    pytest.param(lambda text: with_value(text, "cmlc_x1_fall", "2.382763e-07s"),
+                 "not a number", id="garbled_cmlc_x1"),
     pytest.param(lambda text: with_value(text, "buf_1_ivdd_ahigh_pa", "nan"), "not finite", id="nan"),
+    pytest.param(lambda text: with_value(text, "cmlc_x1_ivddl_ahigh_pa", "nan"), "not finite",
+                 id="nan_cmlc_x1"),
+    pytest.param(lambda text: re.sub(r"(?m)^lcmlc_x4_qvddl_third.*\n", "", text),
+                 "no line 'lcmlc_x4_qvddl_third = number'", id="missing_lcmlc_x4"),
     pytest.param(lambda text: text + text, "printed 2 times", id="repeated"),
     pytest.param(lambda text: "", "no line 'period_us = number'", id="empty"),
     pytest.param(lambda text: with_value(text, "buf_1_a_high_v", "0"),
                  "buf_1: A was held at 0 V", id="a_high_not_applied"),
+    pytest.param(lambda text: with_value(text, "cmlc_x1_a_high_v", "0"),
+                 "cmlc_x1: A was held at 0 V", id="a_high_not_applied_cmlc_x1"),
     pytest.param(lambda text: with_value(text, "buf_1_fall", "-4.5e-10"),
                  "buf_1: Z crosses before A", id="negative_delay"),
+    pytest.param(lambda text: with_value(text, "lcmlc_x4_rise", "-1.5e-07"),
+                 "lcmlc_x4: Z crosses before A", id="negative_delay_lcmlc_x4"),
     pytest.param(lambda text: with_value(text, "period_us", "0"), "the period is 0 us", id="no_period"),
     # 0.011 pA off a sum that may stray 0.0101 pA from zero
     pytest.param(lambda text: with_value(text, "buf_1_ivss_ahigh_pa", "-8.650578556e+01"),
                  "buf_1, ahigh: the currents into the cell", id="unbalanced"),
+    # 0.0115 pA off a sum that may stray 0.01165 pA from zero and stands at 0.0003 pA
+    pytest.param(lambda text: with_value(text, "lcmlc_x4_ivss_ahigh_pa", "-1.654236814e+03"),
+                 "lcmlc_x4, ahigh: the currents into the cell", id="unbalanced_lcmlc_x4"),
     pytest.param(None, "is missing", id="missing"),
 ])
 def test_bad_output_prints_no_figure(tmp_path, change, message):
@@ -99,8 +137,8 @@ def test_bad_output_prints_no_figure(tmp_path, change, message):
 # its swing, so each period draws exactly (Cint + cload) * VDD from VDD, and Z crosses VDD / 2 at
 # ln 2 * Ron * C after A crosses. A B-source draws a current from each supply that is linear in A,
 # so over a full period it draws the mean of its A-low and A-high values, which the operating points
-# give. The pull-up and pull-down resistances differ, and the cells differ in which is larger, so a
-# swapped edge shows.
+# give. The pull-up and pull-down resistances differ, the cells differ in which is larger, and no two
+# cells share a figure, so a swapped edge or a swapped cell shows.
 VDD = 1.2
 VDDL = 0.21
 PERIOD = 1e-6
@@ -108,11 +146,17 @@ ROFF = 1e12
 STAND_INS = {
     "lcmlc_x1": {"swing": VDDL, "cint": 20e-15, "ron_up": 400e3, "ron_down": 200e3,
                  "vdd": (50e-9, 1e-9), "vddl": (20e-12, 30e-12)},
+    "lcmlc_x4": {"swing": VDDL, "cint": 60e-15, "ron_up": 150e3, "ron_down": 350e3,
+                 "vdd": (60e-9, 3e-9), "vddl": (25e-12, 35e-12)},
+    "cmlc_x1": {"swing": VDDL, "cint": 10e-15, "ron_up": 250e3, "ron_down": 600e3,
+                "vdd": (40e-9, 2e-9), "vddl": (15e-12, 40e-12)},
     "buf_1": {"swing": VDD, "cint": 5e-15, "ron_up": 100e3, "ron_down": 300e3,
               "vdd": (10e-9, 30e-9), "vddl": (0, 0)},
 }
 
 SUBCKTS = {"lcmlc_x1": ("cordial_lcmlc_x1 A Z VDD VDDL VSS", "Z", "VDDL"),
+           "lcmlc_x4": ("cordial_lcmlc_x4 A Z VDD VDDL VSS", "Z", "VDDL"),
+           "cmlc_x1": ("cordial_cmlc_x1 A Z VDD VDDL VSS", "Z", "VDDL"),
            "buf_1": ("sg13g2_buf_1 X A VDD VSS", "X", "VDD")}
 
 
@@ -175,10 +219,12 @@ def run_bench(folder, cells, cload):
 
 @pytest.mark.parametrize("cload", [0, 100e-15])
 def test_stand_in_energy_matches_hand_calculation(tmp_path, cload):
-    found = figures(run_bench(tmp_path, stand_in("lcmlc_x1") + stand_in("buf_1"), cload))
+    found = figures(run_bench(tmp_path, "".join(stand_in(cell) for cell in CELLS), cload))
+    expected = {}
     for cell in CELLS:
-        expected, period_fj, static_fj = hand_figures(cell, cload)
-        energy = expected[f"{cell}_energy_fj"]
+        hand, period_fj, static_fj = hand_figures(cell, cload)
+        expected |= hand
+        energy = hand[f"{cell}_energy_fj"]
         assert float(found[f"{cell}_energy_fj"]) == pytest.approx(energy, rel=1e-3), cell
         # what the tolerance must tell apart: no halving, static energy subtracted twice, and the
         # whole period's static energy subtracted after halving
@@ -186,6 +232,14 @@ def test_stand_in_energy_matches_hand_calculation(tmp_path, cload):
             assert abs(wrong - energy) > 0.02 * energy, cell
 
         for name in (f"{cell}_static_alow_nw", f"{cell}_static_ahigh_nw"):
-            assert float(found[name]) == pytest.approx(expected[name], rel=1e-5), name
-        for name in (f"{cell}_delay_rise_ns", f"{cell}_delay_fall_ns"):
-            assert float(found[name]) == pytest.approx(expected[name], rel=0.01), name
+            assert float(found[name]) == pytest.approx(hand[name], rel=1e-5), name
+        rise, fall = (f"{cell}_delay_{edge}_ns" for edge in ("rise", "fall"))
+        for name in (rise, fall):
+            assert float(found[name]) == pytest.approx(hand[name], rel=0.01), name
+        assert abs(hand[rise] - hand[fall]) > 0.05 * hand[fall], cell
+
+    # a figure read from the wrong cell lands well outside the tolerances above
+    for kind in KINDS:
+        for first, second in itertools.combinations(CELLS, 2):
+            one, other = expected[f"{first}_{kind}"], expected[f"{second}_{kind}"]
+            assert abs(one - other) > 0.03 * max(one, other), (kind, first, second)
