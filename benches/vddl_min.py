@@ -1,4 +1,4 @@
-"""Find the lowest VDDL of cordial_lcmlc_x1 from the levels of Z that benches/vddl_min.sp writes."""
+"""Find the lowest VDDL of each converter from the levels of Z that benches/vddl_min.sp writes."""
 
 import math
 import os
@@ -9,7 +9,7 @@ from convergence import check_log_file
 
 LOG_FILE = "run.log"
 LEVELS_FILE = "vddl_min.txt"
-COLUMNS = ["vddl_v", "z_low_v", "z_high_v"]
+LEVELS = ["low", "high"]
 GRID_STEP_MV = 10
 SWING_MARGIN = 0.02
 
@@ -18,8 +18,12 @@ class LevelsError(Exception):
     pass
 
 
-def read_levels(path):
-    """Return {vddl in mV: (z low, z high)} for every grid value, or raise LevelsError."""
+def columns(converters):
+    return ["vddl_v"] + [f"{converter}_z_{level}_v" for converter in converters for level in LEVELS]
+
+
+def read_levels(path, converters):
+    """Return {converter: {vddl in mV: (z low, z high)}} for every grid value, or raise LevelsError."""
     if not path.is_file():
         raise LevelsError(f"{path} is missing, so the deck wrote no levels")
     lines = path.read_text().splitlines()
@@ -35,34 +39,38 @@ def read_levels(path):
         raise LevelsError(f"{path}, line 1: the grid is not whole millivolts: {lines[0]!r}") from None
     if step != GRID_STEP_MV or bottom >= top or (top - bottom) % step:
         raise LevelsError(f"{path}, line 1: the grid must run upwards in {GRID_STEP_MV} mV steps: {lines[0]!r}")
-    if lines[1].split() != COLUMNS:
-        raise LevelsError(f"{path}, line 2: expected the columns {' '.join(COLUMNS)}, found {lines[1]!r}")
+    expected = columns(converters)
+    if lines[1].split() != expected:
+        raise LevelsError(f"{path}, line 2: expected the columns {' '.join(expected)}, found {lines[1]!r}")
 
-    levels = {}
+    rows = {}
     for number, line in enumerate(lines[2:], start=3):
         words = line.split()
-        if len(words) != len(COLUMNS):
-            raise LevelsError(f"{path}, line {number}: expected {len(COLUMNS)} numbers, found {line!r}")
+        if len(words) != len(expected):
+            raise LevelsError(f"{path}, line {number}: expected {len(expected)} numbers, found {line!r}")
         try:
-            vddl, z_low, z_high = (float(word) for word in words)
+            numbers = [float(word) for word in words]
         except ValueError:
             raise LevelsError(f"{path}, line {number}: not a number in {line!r}") from None
-        if not all(map(math.isfinite, (vddl, z_low, z_high))):
+        if not all(map(math.isfinite, numbers)):
             raise LevelsError(f"{path}, line {number}: not a finite number in {line!r}")
+        vddl = numbers[0]
         millivolts = round(vddl * 1000)
         if abs(vddl * 1000 - millivolts) > 1e-3:
             raise LevelsError(f"{path}, line {number}: VDDL {words[0]} V is not on the 1 mV grid")
-        if millivolts in levels:
+        if millivolts in rows:
             raise LevelsError(f"{path}, line {number}: VDDL {words[0]} V appears twice")
-        levels[millivolts] = (z_low, z_high)
+        rows[millivolts] = numbers[1:]
 
     grid = set(range(bottom, top + step, step))
-    if set(levels) != grid:
-        missing = sorted(grid - set(levels))
-        extra = sorted(set(levels) - grid)
-        raise LevelsError(f"{path}: {len(levels)} values for a grid of {len(grid)}; "
+    if set(rows) != grid:
+        missing = sorted(grid - set(rows))
+        extra = sorted(set(rows) - grid)
+        raise LevelsError(f"{path}: {len(rows)} values for a grid of {len(grid)}; "
                           f"missing {missing or 'none'} mV, off the grid {extra or 'none'} mV")
-    return levels
+    return {converter: {millivolts: (numbers[2 * index], numbers[2 * index + 1])
+                        for millivolts, numbers in rows.items()}
+            for index, converter in enumerate(converters)}
 
 
 def lowest_passing(levels, vdd):
@@ -78,7 +86,11 @@ def lowest_passing(levels, vdd):
     return lowest, passes
 
 
-def main():
+def main(converters):
+    if not converters:
+        raise LevelsError("name the converters that the deck holds, as lcmlc_x1")
+    if len(set(converters)) != len(converters):
+        raise LevelsError(f"a converter is named twice: {' '.join(converters)}")
     if "SIGNOFF_DIR" not in os.environ or "SIGNOFF_VDD" not in os.environ:
         raise LevelsError("SIGNOFF_DIR and SIGNOFF_VDD must be set, as signoff sets them for a post script")
     try:
@@ -87,27 +99,36 @@ def main():
         raise LevelsError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
     folder = Path(os.environ["SIGNOFF_DIR"])
     check_log_file(folder / LOG_FILE, LevelsError)
-    levels = read_levels(folder / LEVELS_FILE)
-    lowest, passes = lowest_passing(levels, vdd)
+    scans = read_levels(folder / LEVELS_FILE, converters)
 
     print(f"Z limits: low below {SWING_MARGIN * vdd:.4f} V, high above {(1 - SWING_MARGIN) * vdd:.4f} V")
-    print("    VDDL (V)     Z low (V)    Z high (V)")
-    for millivolts in sorted(levels):
-        z_low, z_high = levels[millivolts]
-        mark = "pass" if passes[millivolts] else "fail"
-        print(f"    {millivolts / 1000:8.2f}  {z_low:12.6g}  {z_high:12.6g}  {mark}")
+    lowest = {}
+    problems = []
+    for converter, levels in scans.items():
+        lowest[converter], passes = lowest_passing(levels, vdd)
+        print(f"cordial_{converter}")
+        print("    VDDL (V)     Z low (V)    Z high (V)")
+        for millivolts in sorted(levels):
+            z_low, z_high = levels[millivolts]
+            mark = "pass" if passes[millivolts] else "fail"
+            print(f"    {millivolts / 1000:8.2f}  {z_low:12.6g}  {z_high:12.6g}  {mark}")
 
-    top, bottom = max(levels), min(levels)
-    if lowest is None:
-        raise LevelsError(f"the top of the scan, {top / 1000:.2f} V, fails, so the scan holds no lowest VDDL")
-    if lowest == bottom:
-        raise LevelsError(f"every value passes down to the bottom of the scan, {bottom / 1000:.2f} V, "
-                          "so the lowest VDDL lies below it")
-    print(f"lcmlc_x1_v = {lowest / 1000:.2f}")
+        top, bottom = max(levels), min(levels)
+        if lowest[converter] is None:
+            problems.append(f"{converter}: the top of the scan, {top / 1000:.2f} V, fails, "
+                            "so the scan holds no lowest VDDL")
+        elif lowest[converter] == bottom:
+            problems.append(f"{converter}: every value passes down to the bottom of the scan, "
+                            f"{bottom / 1000:.2f} V, so the lowest VDDL lies below it")
+
+    if problems:
+        raise LevelsError("; ".join(problems))
+    for converter, millivolts in lowest.items():
+        print(f"{converter}_v = {millivolts / 1000:.2f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except LevelsError as error:
         sys.exit(f"vddl_min: {error}")

@@ -1444,12 +1444,14 @@ failure rate of a few percent: the earlier sizes converted from 0.20 V at tt_27C
 samples of the earlier rows and missed in 11 of 300.
 
 The bench ``benches/vddl_min.sp`` scans VDDL from 0.80 V down to 0.10 V in 10 mV steps on the
-nominal netlist. At each value it drives A between 0 and VDDL for three periods and reads Z
-400 ns after each edge of the second and third, because near the limit the cell can miss every
-other edge. The post script ``benches/vddl_min.py`` applies the 2% limits and reports the lowest
-value of the passing run from the top of the scan. It prints no figure when the top fails, when
-every value passes down to the bottom, or when a grid value is missing, repeated or unreadable.
-The bench feeds the locked row vddl_min_typical.
+nominal netlists of the three converters, which share VDDL and A and drive 100 fF each. At each
+value it drives A between 0 and VDDL for three periods and reads Z 400 ns after each edge of the
+second and third, because near the limit the cell can miss every other edge. The post script
+``benches/vddl_min.py`` applies the 2% limits and reports the lowest value of the passing run
+from the top of the scan for each converter (lcmlc_x1_v, lcmlc_x4_v and cmlc_x1_v). It prints no
+figure when the top fails or every value passes down to the bottom for any converter, or when a
+grid value is missing, repeated or unreadable. The figure of cordial_lcmlc_x1 feeds the locked
+row vddl_min_typical.
 
 A scan of every sample would cost the nominal scan 300 times over, so the value over the samples
 is found by ``char/vddl_min_samples.py`` with the swing bench, which reads the same two levels of
@@ -1486,6 +1488,38 @@ over the same samples, and every row at each corner runs at the new value. The n
 come from the vddl_min bench, and the schematic values from the same bench with
 ``--schematic``.
 
+The same bench gives the nominal values of every converter. They were made with ``signoff sim
+signoff/cordial.toml vddl_min --corner tt_27C,ss_m40C -j 2`` and the same command with
+``--schematic``, which take about 6 and 4 minutes. The values of cordial_lcmlc_x4 and
+cordial_cmlc_x1 over mismatch samples have not been searched.
+
+.. list-table:: Nominal lowest VDDL of the converters
+   :header-rows: 1
+
+   * - converter
+     - tt_27C, extracted
+     - tt_27C, schematic
+     - ss_m40C, extracted
+     - ss_m40C, schematic
+   * - cordial_lcmlc_x1
+     - 0.18 V
+     - 0.17 V
+     - 0.38 V
+     - 0.38 V
+   * - cordial_lcmlc_x4
+     - 0.18 V
+     - 0.17 V
+     - 0.38 V
+     - 0.37 V
+   * - cordial_cmlc_x1
+     - 0.18 V
+     - 0.17 V
+     - 0.38 V
+     - 0.38 V
+
+The extracted cordial_lcmlc_x4 misses 0.17 V at tt_27C by 0.24 mV, with Z reaching 1.17576 V
+after a rising edge against the limit of 1.176 V.
+
 The project's rows swing_low_lcmlc_x1_samples and swing_high_lcmlc_x1_samples hold the swing over
 the 300 samples at the corner's ``vddl``, at no load and at 100 fF. signoff draws the samples of
 a row that names no corners at tt_27C alone, so swing_low_lcmlc_x1_ss_samples and
@@ -1494,8 +1528,11 @@ vddl_aim_low_samples and vddl_aim_high_samples judge the 0.20 V aim at tt_27C ov
 samples at 100 fF, and the re-centred sizes meet it in every sample.
 
 The bench was compared once with a separately written deck that drives A with a piecewise-linear
-source and takes a ten times finer step, at tt_27C and 0.20 V on the schematic. The levels of Z
-agree within 3 mV in ``tests/test_vddl_min.py``.
+source and takes a ten times finer step, at tt_27C and 0.20 V on the schematics. The levels of Z
+of each converter agree within 3 mV in ``tests/test_vddl_min.py``. Every converter reaches full
+swing there, so the same test file also runs the bench on stand-in cells whose levels of Z differ
+from converter to converter and from the second period to the third, and reads each one back in
+its own columns.
 
 Characterised span
 ------------------
