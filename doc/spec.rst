@@ -1409,11 +1409,20 @@ no bound.
 
 cordial_lcmlc_x4 has four times the output stack and four units of MN2, MP2 and MP2C. They take
 3% to 22% off the delays of cordial_lcmlc_x1 and cost 2.4 times its energy at 100 fF at tt_27C.
-Its mirror gain is 12 in place of 3, so MN1's leakage with A high is drawn 13 times in place of 4,
-and its A-high static power is 3.3 times that of cordial_lcmlc_x1 at tt_27C (4.2 times at
-ss_m40C). cordial_cmlc_x1, without the cascodes, rises 19 to 28 ns sooner than cordial_lcmlc_x1
-at tt_27C, falls 3 to 5 ns later, and draws 1.5 to 2.2 times its energy there. The A-low static
-power of the three converters is the same reference current of MN1 within 1%.
+Its A-high static power is 3.3 times that of cordial_lcmlc_x1 at tt_27C and 4.2 times at
+ss_m40C, close to the 13/4 that MN1's leakage drawn once through MP1 and twelve times through MP2
+would give. The A-low static power of the three converters is the same reference current of MN1
+within 1%.
+
+cordial_cmlc_x1 differs from cordial_lcmlc_x1 in the cascodes and in the stacked output at once,
+so the bench measures what the two buy together. The reference rises 19 to 28 ns sooner at
+tt_27C and falls 3 to 5 ns later, and it draws 2.2 times the x1's energy per transition with no
+load and 1.5 times at 100 fF (112 fJ and 153 fJ against 51 fJ and 105 fJ). At ss_m40C the two
+draw about the same energy at 100 fF (30.5 fJ against 32.1 fJ). The cascodes and the stack thus
+buy energy at the typical corner for a slower rising edge, and at these sizes they buy no lower
+VDDL: all three converters reach full swing down to 0.18 V at tt_27C and 0.38 V at ss_m40C
+nominally (see Lowest VDDL). With A high the reference draws 2% more static power than the x1 at
+tt_27C and 40% less at ss_m40C.
 
 The converters' energy at ss_m40C with no load is negative. After a falling edge of A, MP0 takes
 well over 100 ns to charge AN from 0.40 V at -40 C, and MN1 draws its reference current only
