@@ -1567,9 +1567,10 @@ row vddl_min_typical.
 
 A scan of every sample would cost the nominal scan 300 times over, so the value over the samples
 is found by ``char/vddl_min_samples.py`` with the swing bench, which reads the same two levels of
-Z at one VDDL. At each grid value it runs ``signoff sim signoff/cordial.toml swing --corner C
---samples 300 --at vddl=V --at cload=100f``, which draws the samples with the seeds of the sign-off
-rows, reads every sample's levels from the values that signoff writes, and counts the samples that
+Z at one VDDL. At each grid value it runs ``signoff sim signoff/cordial.toml swing_<converter>
+--corner C --samples 300 --at vddl=V --at cload=100f``, with the deck of that converter alone
+(``benches/swing_decks.py`` writes one for each converter beside ``benches/swing.sp``, which holds
+all three), which draws the samples with the seeds of the sign-off rows, reads every sample's levels from the values that signoff writes, and counts the samples that
 miss either level. From its start it steps up while values fail, or down while they pass, and
 reports the lowest value reached whose step below fails. It stops with no figure when a sample or
 a level is missing or unreadable, or when nothing changes in 20 steps.
