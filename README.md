@@ -18,9 +18,15 @@ doc/design_review.rst.
 | cordial_tap_vddl | VDDL strap landing with kit-style ties | 4 | built |
 | cordial_lcmlc_x1 | level converter, Z = A, A on VDDL and Z on VDD | 25 | built, sized and characterised at both CI corners |
 | cordial_tiehi_vddl | constant 1 at the VDDL level on Y, no island | 5 | built, level bounded at both CI corners |
+| cordial_lcmlc_x4 | level converter with four times the output drive | 36 | built and characterised at both CI corners, wider than the 27 sites aimed at |
+| cordial_cmlc_x1 | plain current-mirror reference converter, in the x1's footprint | 25 | built and characterised at both CI corners |
 
-The other cells of the library are not built yet. signoff/pending lists each of them, and every
-other item not yet met, with its reason.
+cells/table.txt lists the cells, and every tool that needs the list reads it there. Adding a
+cell takes a row in it, a generator in layout/ (a converter is a variant of layout/converter.py,
+which also writes its CDL) and, for signoff, the same name in `[library].cells` of
+signoff/cordial.toml, which tests/test_cell_table.py holds equal to the table. The other cells
+of the library are not built yet. signoff/pending lists each of them, and every other item not
+yet met, with its reason.
 
 ## Setting up
 
@@ -80,7 +86,7 @@ klayout.db stands in for PDKMaster in these places:
 
 | folder | holds |
 |---|---|
-| cells/ | CDL schematics, written from the architecture |
+| cells/ | the cell table and the CDL schematics (the converters' written by layout/converter.py) |
 | layout/ | row template, cell generators and the LEF writer |
 | char/ | the characteriser, Liberty and Verilog writers, the width sweep and the sizing trade of the sizing study, and the search for the lowest VDDL over mismatch samples |
 | benches/ | ngspice decks of the sign-off benches, their post scripts, the settled and power-down benches and the convergence check |
