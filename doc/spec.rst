@@ -1233,6 +1233,17 @@ the scale reaches the devices. The run of the candidate table made these figures
 ``signoff/pending`` lists both rows with their counts. The candidate with a mirror gain of 4
 fails 1 sample here but misses conversion at 0.20 V (see Matched units).
 
+The yield rows judge cordial_lcmlc_x1 alone. The x4 and the reference were run once at fs_27C,
+the corner of least mean ln R over its sigma, over 1000 samples with the x1's bounds, by
+``signoff sim`` on a configuration that held the power-down bench for each of them with the
+same seeds. No sample of either fails. The x4's four units of MN2 and of MP2 narrow the spread
+of ln R, which has a mean of 1.372, a sigma of 0.241 and a least value of 0.643 over 999
+samples, against 0.327 for the sigma of the x1. Its sample 569 gave no figure, because ngspice
+warned of a singular matrix at one of the meter sources in the nominal operating point, and the
+bench refuses every warning but gmin stepping's. The reference has a mean of 1.340, a sigma of
+0.310 and a least value of 0.264, with Z below 1.3 uV in every sample. The other fifteen
+corners were not run for either cell, which ``signoff/pending`` lists.
+
 The yields cost CI time. In a run of ``.ci/run`` on a clean clone with 8 cores, on the earlier
 sizes (49 minutes in all, 336 CPU-minutes), the spec check of ``signoff/cordial_yield.toml`` took 24 minutes for its
 17000 power-down samples, about 0.6 CPU-seconds each, and that of ``signoff/cordial.toml`` took
