@@ -1239,8 +1239,8 @@ the corner of least mean ln R over its sigma, over 1000 samples with the x1's bo
 same seeds. No sample of either fails. The x4's four units of MN2 and of MP2 narrow the spread
 of ln R, which has a mean of 1.372, a sigma of 0.241 and a least value of 0.643 over 999
 samples, against 0.327 for the sigma of the x1. Its sample 569 gave no figure, because ngspice
-warned of a singular matrix at one of the meter sources in the nominal operating point, and the
-bench refuses every warning but gmin stepping's. The reference has a mean of 1.340, a sigma of
+warned of a singular matrix at one of the meter sources in one of the three operating points,
+which dynamic gmin stepping then solved, and the bench refuses every warning but gmin stepping's. The reference has a mean of 1.340, a sigma of
 0.310 and a least value of 0.264, with Z below 1.3 uV in every sample. The other fifteen
 corners were not run for either cell, which ``signoff/pending`` lists.
 
