@@ -87,10 +87,11 @@ finding, unless the case says that it was measured on this design.
      - the x4 scales MN2, MP2 and MP2C with its output stage, the corner's ``vddl`` is the
        highest of all converters' lowest values, the reference CMLC keeps an output inverter
      - the lowest-VDDL bench on every converter at both CI corners
-     - Partly met. The bench is built, and the values of cordial_lcmlc_x1, at which each corner
-       runs, are in Lowest VDDL and Corners in the specification. The x4 and the CMLC are not
-       built, so the corner values are not yet the highest over all converters, as
-       ``signoff/pending`` lists.
+     - Met. The lowest-VDDL bench runs on all three converters at both CI corners, and the search
+       over 300 samples gives 0.20 V and 0.40 V for the x1, 0.19 V and 0.39 V for the x4, and
+       0.19 V and 0.40 V for the reference (see Lowest VDDL in the specification). The x1's values
+       are the highest, so each corner keeps its ``vddl``, and the swing rows of both new cells
+       hold there, nominally and over the 300 samples at 100 fF.
    * - DR6
      - Defining the lowest VDDL as full swing within the whole half period leaves one grid step
        of margin, so ordinary drift fails CI.

@@ -1550,9 +1550,9 @@ Corners
      - make hot (not built)
 
 Each corner's ``vddl`` is the highest of the lowest VDDL values recorded for the converters at
-that corner. Only cordial_lcmlc_x1 is built, so each corner runs at its value, found as the next
-section describes. cordial_lcmlc_x4 and cordial_cmlc_x1 may raise it once they are built. The
-power-down yield runs at fifteen more process corners, with no VDDL and no Liberty of their own
+that corner, found as the next section describes. cordial_lcmlc_x1 sets both. The x4 reaches
+full swing one grid step lower at both corners, and the reference one step lower at tt_27C. The power-down
+yield runs at fifteen more process corners, with no VDDL and no Liberty of their own
 (see Power-down yield).
 
 Lowest VDDL
@@ -1614,8 +1614,41 @@ come from the vddl_min bench, and the schematic values from the same bench with
 
 The same bench gives the nominal values of every converter. They were made with ``signoff sim
 signoff/cordial.toml vddl_min --corner tt_27C,ss_m40C -j 2`` and the same command with
-``--schematic``, which take about 6 and 4 minutes. The values of cordial_lcmlc_x4 and
-cordial_cmlc_x1 over mismatch samples have not been searched.
+``--schematic``, which take about 6 and 4 minutes. Over the 300 samples the search gives the
+values below, each recorded by ``.venv/bin/python char/vddl_min_samples.py --config
+signoff/cordial.toml --corner C --samples 300 --start V --converter NAME`` from 0.20 V at
+tt_27C and 0.40 V at ss_m40C, on the extracted cells of this specification's generator.
+
+.. list-table:: Lowest VDDL of the converters over 300 seeded mismatch samples
+   :header-rows: 1
+
+   * - converter
+     - tt_27C
+     - samples that miss one step lower
+     - ss_m40C
+     - samples that miss one step lower
+   * - cordial_lcmlc_x1
+     - 0.20 V
+     - 1 at 0.19 V
+     - 0.40 V
+     - 2 at 0.39 V
+   * - cordial_lcmlc_x4
+     - 0.19 V
+     - 1 at 0.18 V (sample 166)
+     - 0.39 V
+     - 24 at 0.38 V
+   * - cordial_cmlc_x1
+     - 0.19 V
+     - 27 at 0.18 V
+     - 0.40 V
+     - 3 at 0.39 V (samples 28, 262 and 299)
+
+Neither new converter needs a higher VDDL than the x1, so each corner keeps the x1's value
+(design review DR5). At tt_27C both reach 0.19 V, but at 0.18 V the reference misses in 27 of
+the 300 samples where the x4 misses in 1. The project's
+rows swing_low_lcmlc_x4_samples, swing_high_lcmlc_x4_samples, swing_low_cmlc_x1_samples and
+swing_high_cmlc_x1_samples, with their _ss twins, hold the swing of the two cells over the same
+300 samples at the corner's ``vddl`` and 100 fF.
 
 .. list-table:: Nominal lowest VDDL of the converters
    :header-rows: 1
