@@ -2,8 +2,10 @@ CORDIAL design review
 =====================
 
 The tree builds the row cells cordial_fill_vddl_1 and cordial_tap_vddl, the level converter
-cordial_lcmlc_x1 at the sizes of the sizing study, characterised at tt_27C and ss_m40C, the tie
-cell cordial_tiehi_vddl, and the counter block, placed and routed with its VDDL strap. The other
+cordial_lcmlc_x1 at the sizes of the sizing study, its four-times variant cordial_lcmlc_x4 and the
+reference cordial_cmlc_x1 from the same generator, all three characterised at tt_27C and
+ss_m40C, the tie cell cordial_tiehi_vddl, and the counter block, placed and routed with its VDDL
+strap. The other
 cells of the library are not built, and every row that waits on one of them is listed in
 ``signoff/pending``.
 

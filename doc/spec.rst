@@ -740,7 +740,8 @@ two starts.
    * - figures
      - method
      - bench
-   * - static_agreement, iref_min_tt, iref_min_ss, iref_max_tt, iref_max_ss
+   * - static_agreement, iref_min_tt, iref_min_ss, iref_max_tt, iref_max_ss and the same rows of
+       the x4 and the reference
      - operating point and DC sweep
      - ``benches/static.sp`` with ``benches/static_dc.sp``
    * - powerdown_z_lcmlc_x1 and the rows of the power-down yield
@@ -755,7 +756,8 @@ two starts.
    * - Liberty leakage of both cells
      - operating point
      - ``char/characterise.py``, ``char/characterise_tie.py``
-   * - static_power_ahigh_tt, static_power_ahigh_ss, iref_top_tt, iref_top_ss
+   * - static_power_ahigh_tt, static_power_ahigh_ss, iref_top_tt, iref_top_ss and the same rows of
+       the x4 and the reference
      - settled from two starts
      - ``benches/settled.py``
 
