@@ -1253,7 +1253,10 @@ sizes (49 minutes in all, 336 CPU-minutes), the spec check of ``signoff/cordial_
 5 CPU-seconds each. The same rows over 30 samples had taken about 2 minutes. The yields therefore
 add about 42 minutes on 8 cores. On 2 cores that is about 2.5 hours, against the architecture's 20
 minutes on 2 cores, and a whole CI run there would pass CI's limit of 120 minutes.
-``signoff/pending`` lists the budget (budget/yield_ci_time).
+With the x4 and the reference, a run of ``.ci/run`` on a clean clone with 8 cores took 71 minutes
+(475 CPU-minutes). The spec check of ``signoff/cordial.toml`` took 41 minutes, where the rows over
+300 samples now hold the swing of all three converters, and that of ``signoff/cordial_yield.toml``
+took 22 minutes. ``signoff/pending`` lists the budget (budget/yield_ci_time).
 
 Comparison with sg13g2_buf_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
