@@ -346,16 +346,6 @@ def _column_metal(cell, column, y0, y1, width=dev.M1_WIDTH):
     cell.rect("Metal1", grid(x - half), grid(bottom), grid(x + half), grid(top))
 
 
-def _to_rail(cell, column, rail):
-    """Metal1 from a column's contacts to its rail, with endcaps along x."""
-    x0 = column.cont_x - dev.METAL_ENDCAP
-    x1 = column.cont_x + dev.CONT + dev.METAL_ENDCAP
-    if rail == "VSS":
-        cell.rect("Metal1", x0, 0, x1, column.cont_top)
-    else:
-        cell.rect("Metal1", x0, column.cont_bottom, x1, rows.VDD_RAIL_Y[0] + 0.01)
-
-
 def _landing_metal(cell, cont, y_top):
     """Metal1 from a poly landing's contact up to y_top, with endcaps along x at the contact."""
     x0, y0, x1, _ = cont
@@ -465,10 +455,10 @@ def _left_block(cell, plan):
     # VSS and VDD columns to the rails
     for column in nmos.columns + plan.mn0.columns:
         if column.net == "VSS":
-            _to_rail(cell, column, "VSS")
+            dev.to_rail(cell, column, "VSS")
     for column in pmos.columns:
         if column.net == "VDD":
-            _to_rail(cell, column, "VDD")
+            dev.to_rail(cell, column, "VDD")
 
     # B: the landing joined to the drains of MN1 and of MP1C (MP1 in the reference)
     b_pad = plan.b_pad
@@ -525,7 +515,7 @@ def _output(cell, plan):
     for strip, rail in ((out_n, "VSS"), (out_p, "VDD")):
         for column in strip.columns:
             if column.net == rail:
-                _to_rail(cell, column, rail)
+                dev.to_rail(cell, column, rail)
 
     # shared gates, joined with a landing over the rail columns
     pad_size = dev.CONT + 2 * dev.CONT_POLY_ENCLOSURE

@@ -160,16 +160,6 @@ def _column_metal(cell, column, y0, y1):
     cell.rect("Metal1", column.cont_x, grid(bottom), column.cont_x + dev.CONT, grid(top))
 
 
-def _to_rail(cell, column, rail):
-    """Metal1 from a column's contacts to its rail, with endcaps along x."""
-    x0 = column.cont_x - dev.METAL_ENDCAP
-    x1 = column.cont_x + dev.CONT + dev.METAL_ENDCAP
-    if rail == "VSS":
-        cell.rect("Metal1", x0, 0, x1, column.cont_top)
-    else:
-        cell.rect("Metal1", x0, column.cont_bottom, x1, rows.VDD_RAIL_Y[0] + 0.01)
-
-
 def _vddl(cell, plan):
     """Via1 on the VDDL track under MP1's source column, joined to it in Metal1."""
     track = sum(rows.VDDL_TRACK_Y) / 2
@@ -180,8 +170,8 @@ def _vddl(cell, plan):
 
 
 def _rails(cell, plan):
-    _to_rail(cell, plan.nmos.column("VSS"), "VSS")
-    _to_rail(cell, plan.pmos.column("VDD"), "VDD")
+    dev.to_rail(cell, plan.nmos.column("VSS"), "VSS")
+    dev.to_rail(cell, plan.pmos.column("VDD"), "VDD")
 
 
 def _landing(cell, cont_x, pad_y):

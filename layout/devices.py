@@ -6,6 +6,7 @@ c4m-pdk-ihpsg13g2 does not carry them.
 
 import math
 
+import rows
 from template import TemplateError, prims, tech
 
 # contacts and vias
@@ -217,3 +218,13 @@ def via1(cell, x_centre, y_centre):
     y0 = grid(y_centre - VIA1 / 2)
     cell.rect("Via1", x0, y0, x0 + VIA1, y0 + VIA1)
     return (x0, y0, x0 + VIA1, y0 + VIA1)
+
+
+def to_rail(cell, column, rail):
+    """Metal1 from a column's contacts to its rail, with endcaps along x."""
+    x0 = column.cont_x - METAL_ENDCAP
+    x1 = column.cont_x + CONT + METAL_ENDCAP
+    if rail == "VSS":
+        cell.rect("Metal1", x0, 0, x1, column.cont_top)
+    else:
+        cell.rect("Metal1", x0, column.cont_bottom, x1, rows.VDD_RAIL_Y[0] + 0.01)
