@@ -169,9 +169,8 @@ table.
      - 0.13
      - A PMOS is strongest at the minimum length. The width sets the current that charges Y at
        power-up and the conductance that holds Y against its load. At 1.00 um MP1 sources 75 pA
-       into Y at 0 V at tt_27C and 182 pA at ss_m40C, and Y comes within 5 mV of VDDL 14 us
-       after a step of VDDL at tt_27C (8.7 us at ss_m40C) with a converter input as the load. At
-       0.30 um it sources 23 pA. The upper half takes up to 1.12 um without a wider cell.
+       into Y at 0 V at tt_27C and 182 pA at ss_m40C. At 0.30 um it sources 23 pA. The upper
+       half takes up to 1.12 um without a wider cell.
    * - MN0
      - 0.30
      - 0.13
@@ -1811,9 +1810,11 @@ The block's ``vddl_present`` output is taken from Z of a cordial_spare_lc, whose
 to VDDL on Metal2. When VDDL is removed, the strap holds A at 0 V and Z falls to 0. The tie cell
 cordial_tiehi_vddl is not used for the flag, because with VDDL gone its output can discharge
 only through its own PMOS, whose gate drive is the output itself. Gate leakage from the
-converter's cascodes can then hold A at tens of mV, which at -40 C is enough to pull BN low and
-read 1. The tie cell drives another converter input, and that pair is simulated with VDDL
-removed. The tie cell is built (see Tie cell), while cordial_spare_lc and the simulation of
-the pair are not built yet. Until the spare is built, the counter block takes ``vddl_present``
-from a converter on the tie cell, as the architecture's table of the block has it, and
-signoff/pending lists the difference (block/vddl_present_source).
+converter's cascodes can then hold A high enough to pull BN low, so the pair reads 1 with VDDL
+removed at room temperature as at -40 C. The tie cell drives another converter input, and that
+pair is simulated with VDDL removed. The tie cell is built (see Tie cell), while
+cordial_spare_lc and the simulation of the pair are not built yet. Until the spare is built, the
+counter block takes ``vddl_present`` from a converter on the tie cell, as the architecture's
+table of the block has it, and signoff/pending lists the difference
+(block/vddl_present_source). As built, the block's vddl_present therefore reads 1 with VDDL
+removed and does not show whether VDDL is present.
